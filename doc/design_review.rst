@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each finding below gives the case that breaks the
+plan, its severity, the fix that is now in the plan, and the test or run that
+covers it. "Pending" means that test or run does not exist yet; the item then
+stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The paper's P gate at 1.2 V (tt, V_PREF 0.95 V, T 10 ns, 5 fF) reads
+       Y 1.02 V and YN 1.06 V at the crest after the first 0 to 1, the wrong
+       way round. The old high output only falls to about 2|Vtp| (0.93 V),
+       and regeneration then needs PHI near 3|Vtp| (1.35 V), which the crest
+       never reaches. The N gate fails in the same way, and both fail at ss.
+     - Every TSEL gate gets a cross-coupled restoring pair (NMOS to VSS in P
+       gates, PMOS to VDD in N gates). This departs from the paper, and the
+       datasheets say so.
+     - Pending: pnp_cascade at both corners; the study bench that keeps the
+       paper's topology and shows it failing.
+   * - R2
+     - high
+     - Modelled as edge-clocked gates with both outputs low (P) or high (N)
+       outside their phase, every TSEL cell fails the logic check. At ss with
+       PHI at 0 and A at 1, a P buffer gives Y 0.85 V and YN 0.21 V, and STA
+       would allow about 0.75 T where the real deadline is the latch closing.
+     - P gates are latches enabled by PHI low, N gates latches enabled by PHI
+       high. Transparent-phase levels (V_PREF, V_NREF) are stated per pin and
+       the dual-rail input is stated with ``legal``.
+     - Pending: signoff logic and arcs on each TSEL cell; a unit test of the
+       Liberty writer's latch groups.
+   * - R3
+     - high
+     - With reduced swings the 50% threshold is crossed by coupling alone or
+       never, and a PHI transition index taken over the whole ramp is 1.67
+       times the 20 to 80% slew that signoff re-simulates.
+     - The restoring pair gives full swing, so the kit's thresholds stay. The
+       PHI transition index is the 20 to 80% time, 0.6 of T/4.
+     - Pending: signoff arcs on the TSEL cells; one PHI slew checked against
+       a hand calculation.
+   * - R4
+     - high
+     - A clock tree built for PHI buffers it into clusters, while the abutted
+       Metal2 pins and the grid straps short all its leaves together, so
+       routed LVS fails.
+     - PHI is never buffered. The clock tree is built for CK only, and PHI is
+       dont_touch in the flow and ideal in the SDC.
+     - Pending: the routed check; a flow test that no cell output drives a
+       PHI pin.
+   * - R5
+     - high
+     - Characterisation as first planned needs about 10,000 ngspice runs per
+       corner at 0.86 s each, with two threads per run from the kit's
+       .spiceinit, so two hours on two cores against a 20 minute share.
+     - Small delay tables, scalar constraints, several points per deck,
+       one thread per run, and a budget sized from a timed first run. The
+       characteriser prints its run count.
+     - Pending: measured characterisation time and run count in
+       ``doc/budget.rst``.
+   * - R6
+     - medium
+     - The three horizontal Metal2 tracks cross the kit's vertical Metal2,
+       and a Via1 pad on the next track clears a 0.20 um reserved track by
+       only 0.175 um where M2.b asks for 0.21 um.
+     - Via1 landings keep 0.455 um from every reserved track centre (tracks
+       4 and 8, see ``doc/template.rst``). PHI, PREF and NREF are strapped on
+       Metal3 in the block, and block pins sit on Metal4.
+     - ``tests/test_template.py`` checks every pin in ``lef/`` for a legal
+       landing. Pending: abutment of the TSEL cells and the routed check.
+   * - R7
+     - medium
+     - ec_cdfrq and ec_edfsq have no scan input and the library has no
+       multiplexer, so a chain through every flop shifts TSEL sums out in
+       place of the pattern shifted in.
+     - The chain runs through the nine ec_sdfrq_dr launch flops only, and
+       captured results leave on the block's outputs.
+     - Pending: the block's shift-in against shift-out run.
+   * - R8
+     - medium
+     - ec_cdfrq with D at 1 and Q at 1: RN pulses low while CK stays high, and
+       the resolved sense amplifier sets Q back to 1 with no CK edge, where
+       the Verilog keeps 0.
+     - RN forces the sense amplifier into precharge, and it re-arms only after
+       CK has been low.
+     - Pending: signoff logic's state walk on ec_cdfrq; an own bench vector
+       with RN pulsed while CK is 1.
+   * - R9
+     - medium
+     - No fixed reference pair holds over process and temperature (ss 25 C
+       needs V_PREF - V_NREF of at least 1.00 V, ff 125 C allows at most
+       0.61 V), and margin rows that compare numbers pass where off devices
+       conduct once back bias and PHI coupling count.
+     - References are set per corner, and the datasheet says they must track
+       process and temperature and that their generator is not built. The
+       margins take thresholds at the operating back bias, and the study
+       sweeps each reference until pnp_cascade fails.
+     - Pending: the tsel_refs rows and their just-past faults; the reference
+       sweep.
+   * - R10
+     - low
+     - A P buffer with constant data takes about 7.5 fJ per cycle at 100 MHz
+       (PREF into PHI in the trough), against about 5.4 fJ for a static XOR on
+       15 fF, so TSEL loses below roughly 150 MHz.
+     - xor_energy is reported with its PHI frequency and compared once with
+       the hand estimate. It gates nothing.
+     - Pending: the xor_energy bench and its hand-estimate test.
+
+Second review
+-------------
+
+A second reading of the plan against the specification raised three more
+cases. Where a case was simulated, the run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - In tsel_pbuf at the trough with A = 1, the latch PMOS between PHI and Y
+       has its gate on YN, which the restoring pair holds at 0. It conducts
+       from Y to PHI, so current flows from PREF into PHI for the whole
+       trough and Y cannot sit at V_PREF. N gates have the dual path at the
+       crest. Since xor_energy gates nothing, a library that recovers no
+       energy could still sign off.
+     - The latch must be reworked on schematics, before layout, so that its
+       PHI path is off while the function block drives. It is judged by net
+       energy summed over PHI, PREF, NREF and VDD.
+     - Pending: review:S1_tsel_phi_path in ``signoff/pending``.
+   * - S2
+     - high
+     - ec_edfsq has only a set, so after reset the valid flag reads 1 while
+       the capture flops read 0, and the user sees a sum of 0 that was never
+       computed. The adder's result reaches the capture flops four PHI crests
+       after launch, but the plan delays valid by one cycle at most, so the
+       flag rises about three cycles early. A 64-vector run that compares two
+       models of the same netlist cannot see this.
+     - Delay valid through flops by the adder's full latency, all reset to
+       not valid. The last may stay an ec_edfsq if it stores valid inverted,
+       with ec_inv_2 at its output.
+     - Pending: the block is not built (review:S2_valid_latency).
+   * - S3
+     - high
+     - Liberty times the TSEL latches at the 50% crossing of PHI, but the SDC
+       places PHI at its crest. With CK at the start of the crest at 280 MHz,
+       the first P stage closes near mid-rise, 7T/8 after CK, while STA
+       allows T, and the last P stage reopens 3T/8 after CK where STA assumes
+       T/2. Setup and hold are both optimistic.
+     - The SDC defines PHI's edges at its 50% crossings, as Liberty does. With
+       CK at the start of the crest, PHI rises T/8 before CK and falls 3T/8
+       after it.
+     - Pending: the block's SDC is not written (review:S3_phi_sdc_edges).

@@ -1,0 +1,4 @@
+"""Ecotone phase: a TSEL cell library for IHP SG13G2."""
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent

@@ -1,0 +1,50 @@
+# ecotone-phase
+
+A cell library for IHP SG13G2 that carries the TSEL family (true single-phase
+energy-recovering logic) into a static-CMOS block. TSEL gates are powered by
+the power clock PHI and the DC references PREF and NREF. The library holds the
+TSEL gates, matched launch flops, dual-rail capture flops timed at the crest
+of PHI, and the row cells that OpenROAD needs. The first product is the
+pipelined 4-bit carry-lookahead adder of the TSEL paper, resized for the
+kit's 1.2 V devices.
+
+## Set-up
+
+On a fresh machine of the project's kind, from the repository's root:
+
+    make          # builds the library into build/ and runs signoff on it
+    make test     # runs the tests, then `signoff run signoff/ecotone.toml`
+
+`make` creates the two Python environments it needs on first use (`.venv`
+with pytest on top of the machine's KLayout Python, and `.venv-hdl` with
+Hdl21 and ihp-hdl21). No Debian package beyond the machine's image is used.
+
+## Tools
+
+The project needs these tools on the machine: `signoff`, ngspice, Magic,
+Netgen, KLayout with its Python module (`$PYTHON_EXE`), and the ihp-sg13g2
+kit under `$PDK_ROOT`. Every ngspice run uses `PDK=ihp-sg13g2`, which the
+Makefile exports, because the machine's default kit is another one.
+
+`signoff` is the project's sign-off. Only a run whose last line reads
+`SIGNOFF PASS` is signed off. While items stand in `signoff/pending`, the
+last line reads `SIGNOFF OPEN`, and `make test` prints the list.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `ecotone/` | the Python package: rule table, sticks, layout, LEF, schematics |
+| `rules/sg13g2.toml` | the rule table, each value with its rule name |
+| `cells/CELL/` | stick diagram, schematic generator and its SPICE netlist |
+| `lef/`, `verilog/` | committed views; `lef/` is compared with the rebuilt one |
+| `benches/` | ngspice decks of the specification rows |
+| `signoff/` | `ecotone.toml`, the locked `ecotone.limits.toml`, `pending` |
+| `doc/` | template, design review, budget |
+| `tests/` | pytest tests, with our own inputs in `tests/cases/` |
+
+Cells are drawn from stick diagrams (`cells/CELL/CELL.stick`, described in
+`doc/template.rst`) by `python -m ecotone.layout`, which sizes every shape
+from the rule table and writes `build/gds/CELL.gds`. `python -m ecotone.lef`
+writes the LEF abstracts from the built GDS. After a layout change,
+`make update-views` copies them into `lef/`.
