@@ -106,11 +106,16 @@ pad of 0.20 x 0.29 um that is long along y (Via1 0.19 um, Metal2 end cap
 
 from the centre of a reserved track (half the track, M2.b, half the pad). A
 pad on the track next to a reserved one is 0.42 um away and fails by
-0.035 um, which rules out Metal1 tracks 1, 3, 5, 7, 9 and 11. Pins therefore
-land on track 4 (y = 1.68 um) or track 8 (y = 3.36 um), or anywhere else that
-keeps the 0.455 um. The Via1 itself must also fit inside the pin's Metal1
-with the V1.c and V1.c1 enclosures. ``tests/test_template.py`` checks every
-pin of every cell in ``lef/`` for such a landing.
+0.035 um, which rules out Metal1 tracks 1, 3, 5, 7, 9 and 11.
+
+Landings are therefore taken on the routing grid: Metal2 columns at the site
+centres (x = 0.24 um + n x 0.48 um) and Metal1 track 4 (y = 1.68 um) or
+track 8 (y = 3.36 um). At such a point the pin's Metal1 must hold the Via1
+with its enclosures (0.01 um, V1.c, and 0.05 um at two opposite ends, V1.c1),
+so a pin needs a patch at least 0.21 x 0.29 um there, and the Metal2 pad
+must keep 0.21 um (M2.b) from any other Metal2 of the cell.
+``tests/test_template.py`` checks every signal pin of every cell in ``lef/``
+for such a landing.
 
 Taps
 ----
