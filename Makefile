@@ -28,9 +28,13 @@ venvs: .venv/done .venv-hdl/done
 	.venv-hdl/bin/pip install --quiet hdl21==7.0.0 ihp-hdl21==7.0.0
 	touch $@
 
-# Schematics: cells/CELL/CELL.spice is generated and committed, so only this target writes it
-schematics: .venv-hdl/done
-	for generator in $(SCHEMATICS); do $(HDL_PYTHON) $$generator || exit 1; done
+# Schematics: cells/CELL/CELL.spice is generated and committed
+SPICE := $(SCHEMATICS:_schematic.py=.spice)
+
+schematics: $(SPICE)
+
+cells/%.spice: cells/%_schematic.py ecotone/schematic.py | .venv-hdl/done
+	$(HDL_PYTHON) $< $@
 
 # Layout and views
 layout: $(GDS)

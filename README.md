@@ -43,6 +43,19 @@ last line reads `SIGNOFF OPEN`, and `make test` prints the list.
 | `doc/` | template, design review, budget |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` |
 
+Schematics are written in Hdl21 with ihp-hdl21 (7.0.0, in `.venv-hdl`). Each
+cell has a generator `cells/CELL/CELL_schematic.py` that builds its devices
+with `ecotone.schematic.nmos` and `pmos` (sizes in um) and writes
+`cells/CELL/CELL.spice`: one flat subcircuit of `sg13_lv_nmos` and
+`sg13_lv_pmos` lines in the kit's form (`w=0.74u l=0.13u ng=1 m=1`), with a
+`*.PININFO` line giving each port's direction. The writer takes Hdl21's own
+SPICE output and rewrites it one line per device, and refuses a size without a
+unit, an off-grid or too small size, a bulk off its rail, and a port list that
+does not match the cell. The netlists are generated files, committed with
+their generators. Regenerate them with `make schematics`, or one cell with
+`.venv-hdl/bin/python cells/CELL/CELL_schematic.py`. A test checks that each
+committed netlist equals a fresh run.
+
 Cells are drawn from stick diagrams (`cells/CELL/CELL.stick`, described in
 `doc/template.rst`) by `python -m ecotone.layout`, which sizes every shape
 from the rule table and writes `build/gds/CELL.gds`. `python -m ecotone.lef`
