@@ -144,7 +144,13 @@ cases. Where a case was simulated, the run is named.
      - The latch must be reworked on schematics, before layout, so that its
        PHI path is off while the function block drives. It is judged by net
        energy summed over PHI, PREF, NREF and VDD.
-     - Pending: review:S1_tsel_phi_path in ``signoff/pending``.
+     - Held. ``benches/study/tsel_trough_path.sp`` at tt, 1.2 V, 25 C,
+       100 MHz and 15 fF, with the R1 sizes: Y sits at 0.876 V in the trough
+       (planned 1.05 V), 30 uA flows from PREF into PHI through the latch
+       PMOS on Y, and the net energy is 114 fJ per cycle for tsel_pbuf and
+       163 fJ for tsel_nbuf, against 5.4 fJ for a static XOR.
+       ``tsel_trough_rework.sp`` moves the references to 0.75 V and 0.45 V
+       and still takes 14 to 16 fJ. Still open (review:S1_tsel_phi_path).
    * - S2
      - high
      - ec_edfsq has only a set, so after reset the valid flag reads 1 while
