@@ -1,5 +1,6 @@
 """The SG13G2 rule table (rules/sg13g2.toml)."""
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -11,6 +12,16 @@ DBU = 0.001
 
 class RuleError(Exception):
     pass
+
+
+def _entry_at(text, message):
+    """', in entry NAME' for the table header above the line a TOML error names."""
+    found = re.search(r"at line (\d+)", message)
+    if not found:
+        return ""
+    headers = [re.match(r"\s*\[([^\]]+)\]", line) for line in text.splitlines()[:int(found[1])]]
+    names = [header[1].strip() for header in headers if header]
+    return f", in entry '{names[-1]}'" if names else ""
 
 
 class Rules:
@@ -25,7 +36,7 @@ class Rules:
         try:
             self.table = tomllib.loads(text)
         except tomllib.TOMLDecodeError as error:
-            raise RuleError(f"{self.path}: garbled rule table: {error}") from None
+            raise RuleError(f"{self.path}: garbled rule table{_entry_at(text, str(error))}: {error}") from None
         self.layers = self._read_layers()
         self.entries = {name: entry for name, entry in self.table.items() if name != "layer"}
         for name in self.entries:
