@@ -1,0 +1,50 @@
+CI budget
+=========
+
+CI must finish within 60 minutes on a 2-core machine. The table compares
+each step's measured time with the target split of the plan. A step that
+does not exist yet keeps its target.
+
+The measured figures come from ``bash .ci/run`` on a clean clone of main at
+the commit that added ec_tap (run of 2026-12-19, on the 8-core development
+machine, with an empty HOME). Times on 2 cores are not measured yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Target, 8 cores
+     - Target, 2 cores
+     - Measured, 8 cores
+   * - Install (venvs)
+     - 3 min
+     - 4 min
+     - 44 s
+   * - Layout, schematics, views
+     - 1 min
+     - 2 min
+     - under 2 s (ec_tap only)
+   * - Tests (pytest)
+     - not split out
+     - not split out
+     - 113 s
+   * - Characterisation, 2 corners
+     - 5 min
+     - 15 min
+     - not built
+   * - Block flow
+     - 3 min
+     - 8 min
+     - not built
+   * - signoff run, faults included
+     - 12 min
+     - 25 min
+     - 12 s (ec_tap only, no faults)
+   * - Whole of ``.ci/run``
+     - 
+     - 60 min
+     - 2 min 50 s
+
+Most of the test time is three groups: the schematic tests, which start
+``.venv-hdl`` about 40 times (about 50 s), the rule table's two kit DRC runs
+(about 45 s, run in parallel), and the generator's row DRC (about 25 s).
