@@ -162,6 +162,8 @@ boundary are added to every cell.
      - metal, default width M1.a or M2.a, ends extended by half the width
    * - ``psd X0 Y0 X1 Y1``
      - a pSD rectangle (corners)
+   * - ``track PHI|PREF|NREF``
+     - the full-width Metal2 pin on that net's reserved track
    * - ``pin NAME m1|m2 X Y``
      - a label; the metal under it becomes the pin
 

@@ -128,7 +128,15 @@ def _draw_template(drawing, diffusions):
         corners = [drawing.dbu(value, drawing.where(box)) for value in box.corners]
         drawing.add(box.layer, db.Box(*corners))
     drawing.add("prBoundary.boundary", db.Box(0, 0, width, height))
-    return [("VSS", "Metal1", db.Point(width // 2, 0)), ("VDD", "Metal1", db.Point(width // 2, height))]
+    labels = [("VSS", "Metal1", db.Point(width // 2, 0)), ("VDD", "Metal1", db.Point(width // 2, height))]
+
+    # Reserved Metal2 tracks, full width so that abutted cells join them
+    half = drawing.dbu(tpl.RESERVED_WIDTH / 2, "reserved track width")
+    for track in drawing.sticks.tracks:
+        y = drawing.dbu(tpl.reserved_y()[track.net], drawing.where(track))
+        drawing.add("Metal2", db.Box(0, y - half, width, y + half))
+        labels.append((track.net, "Metal2", db.Point(width // 2, y)))
+    return labels
 
 
 def _check_bands(drawing, diffusions):

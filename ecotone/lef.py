@@ -11,6 +11,8 @@ from .rules import RuleError, Rules
 HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 METALS = ("Metal1", "Metal2")
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
+# Reserved tracks abut like rails; PHI is the power clock
+TRACKS = {"PHI": "CLOCK", "PREF": "POWER", "NREF": "POWER"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 CLASSES = {"ec_tap": "CORE WELLTAP"}
 
@@ -116,10 +118,10 @@ def cell_lef(gds, spice=None, rules=None):
     lines = [HEADER, f"MACRO {name}", f"  CLASS {CLASSES.get(name, 'CORE')} ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;", f"  SIZE {boundary.width() * dbu:g} BY {boundary.height() * dbu:g} ;",
              "  SYMMETRY X Y ;", f"  SITE {tpl.SITE} ;"]
-    for pin in sorted(pins, key=lambda pin: (pin in POWER, pin)):
-        lines += [f"  PIN {pin}", f"    DIRECTION {directions.get(pin, 'INOUT')} ;",
-                  f"    USE {POWER.get(pin, 'SIGNAL')} ;"]
-        if pin in POWER:
+    for pin in sorted(pins, key=lambda pin: (pin in POWER, pin in TRACKS, pin)):
+        use = POWER.get(pin) or TRACKS.get(pin) or "SIGNAL"
+        lines += [f"  PIN {pin}", f"    DIRECTION {directions.get(pin, 'INOUT')} ;", f"    USE {use} ;"]
+        if pin in POWER or pin in TRACKS:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", *_rects(pins[pin], dbu), "    END", f"  END {pin}"]
     if obstructions:

@@ -6,6 +6,7 @@ DIFFUSIONS = ("n", "p", "ntie", "ptie")
 WIRES = {"diff": "Activ", "poly": "GatPoly", "m1": "Metal1", "m2": "Metal2"}
 PIN_LAYERS = {"m1": "Metal1", "m2": "Metal2"}
 ORIENTATIONS = ("h", "v")
+RESERVED_NETS = ("PHI", "PREF", "NREF")
 
 
 class StickError(Exception):
@@ -46,6 +47,12 @@ class Pin:
 
 
 @dataclass
+class Track:
+    net: str
+    line: int = 0
+
+
+@dataclass
 class Sticks:
     path: Path
     name: str = None
@@ -54,6 +61,7 @@ class Sticks:
     cuts: list = field(default_factory=list)
     boxes: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    tracks: list = field(default_factory=list)
 
 
 def _number(text, where):
@@ -144,6 +152,12 @@ def parse(text, path="<sticks>"):
             if x0 >= x1 or y0 >= y1:
                 raise StickError(f"{where}: psd corners must run from lower left to upper right")
             sticks.boxes.append(Box("pSD", (x0, y0, x1, y1), number))
+        elif kind == "track":
+            if len(words) != 1 or words[0] not in RESERVED_NETS:
+                raise StickError(f"{where}: expected 'track {'|'.join(RESERVED_NETS)}'")
+            if words[0] in (track.net for track in sticks.tracks):
+                raise StickError(f"{where}: track {words[0]} given twice")
+            sticks.tracks.append(Track(words[0], number))
         elif kind == "pin":
             if len(words) != 4 or words[1] not in PIN_LAYERS:
                 raise StickError(f"{where}: expected 'pin NAME m1|m2 x y'")

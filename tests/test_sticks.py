@@ -37,6 +37,8 @@ def test_removed_line_fails_with_file_and_line(tmp_path):
     ("m1 0.48 0 0.48 0.6 w=-0.2", "width must be positive"),
     ("m1 0.48 0 0.48 0.6 l=0.2", "unexpected 'l=0.2'"),
     ("pin A m3 0.24 1.68", "expected 'pin NAME m1|m2 x y'"),
+    ("track VDD", "expected 'track PHI|PREF|NREF'"),
+    ("track", "expected 'track PHI|PREF|NREF'"),
 ])
 def test_garbled_line_names_file_and_line(tmp_path, line, message):
     with pytest.raises(StickError, match=rf"case.stick:4: .*{message}"):
@@ -98,3 +100,17 @@ def test_gate_endcap(tmp_path):
     poly = cell.bbox_per_layer(drawn.layer(5, 0))
     # the diffusion spans 0.83 to 1.57; Gat.c adds 0.18 at each end
     assert (poly.bottom, poly.top) == (650, 1750)
+
+
+def test_tracks_full_width(tmp_path):
+    drawn = draw_text("cell case sites 3\ntrack PHI\ntrack NREF\n", tmp_path)
+    cell = drawn.top_cell()
+    metal2 = [str(shape.bbox()) for shape in cell.shapes(drawn.layer(10, 0)).each()]
+    assert sorted(metal2) == ["(0,2420;1440,2620)", "(0,740;1440,940)"]
+    labels = sorted(shape.text.string for shape in cell.shapes(drawn.layer(10, 25)).each())
+    assert labels == ["NREF", "PHI"]
+
+
+def test_track_twice(tmp_path):
+    with pytest.raises(StickError, match="case.stick:3: track PHI given twice"):
+        draw_text("cell case sites 3\ntrack PHI\ntrack PHI\n", tmp_path)
