@@ -29,8 +29,11 @@ First review
      - Every TSEL gate gets a cross-coupled restoring pair (NMOS to VSS in P
        gates, PMOS to VDD in N gates). This departs from the paper, and the
        datasheets say so.
-     - Pending: pnp_cascade at both corners; the study bench that keeps the
-       paper's topology and shows it failing.
+     - The schematic run of pnp_cascade passes at both corners (0 wrong
+       bits, worst margin 478 mV at typ and 466 mV at slow;
+       ``signoff sim signoff/ecotone.toml tsel_cascade --schematic``).
+       Pending: pnp_cascade on the extracted cells; the study bench that
+       keeps the paper's topology and shows it failing.
    * - R2
      - high
      - Modelled as edge-clocked gates with both outputs low (P) or high (N)
@@ -141,16 +144,22 @@ cases. Where a case was simulated, the run is named.
        trough and Y cannot sit at V_PREF. N gates have the dual path at the
        crest. Since xor_energy gates nothing, a library that recovers no
        energy could still sign off.
-     - The latch must be reworked on schematics, before layout, so that its
-       PHI path is off while the function block drives. It is judged by net
-       energy summed over PHI, PREF, NREF and VDD.
+     - Each latch device gets an enable in series (E1 and E2 in
+       tsel_pbuf and tsel_nbuf), gated so that an output's path to PHI is
+       off while the inputs drive that output from the reference. Judged by
+       net energy summed over PHI, PREF, NREF and VDD.
      - Held. ``benches/study/tsel_trough_path.sp`` at tt, 1.2 V, 25 C,
        100 MHz and 15 fF, with the R1 sizes: Y sits at 0.876 V in the trough
        (planned 1.05 V), 30 uA flows from PREF into PHI through the latch
        PMOS on Y, and the net energy is 114 fJ per cycle for tsel_pbuf and
        163 fJ for tsel_nbuf, against 5.4 fJ for a static XOR.
        ``tsel_trough_rework.sp`` moves the references to 0.75 V and 0.45 V
-       and still takes 14 to 16 fJ. Still open (review:S1_tsel_phi_path).
+       and still takes 14 to 16 fJ. With the enables
+       (``benches/study/tsel_latch_enable.sp``, same conditions) the gates
+       take 0.06 and 0.08 fJ per cycle with constant data and 24 and 18 fJ
+       with toggling data, and the P, N, P cascade reads every bit right at
+       tt and ss, 100 and 280 MHz. Fixed on schematics; the extracted cells
+       are judged by xor_energy and pnp_cascade.
    * - S2
      - high
      - ec_edfsq has only a set, so after reset the valid flag reads 1 while

@@ -1,0 +1,77 @@
+* tsel_cascade: tsel_pbuf, tsel_nbuf, tsel_pbuf under a ramped PHI, sequence 01110111
+
+.param period=10n edge=50p
+
+* PHI: trough, rise, crest and fall of T/4 each
+vphi phi 0 pulse(0 {vdd} {period/4} {period/4} {period/4} {period/4} {period})
+vdd vdd 0 {vdd}
+vpref pref 0 {vpref}
+vnref nref 0 {vnref}
+
+* Ideal dual-rail input, 01110111; bit k is held from kT - T/2 to kT + T/2
+va a 0 pwl(0 0 {period/2} 0 {period/2+edge} {vdd} {3.5*period} {vdd} {3.5*period+edge} 0
++ {4.5*period} 0 {4.5*period+edge} {vdd})
+van an 0 pwl(0 {vdd} {period/2} {vdd} {period/2+edge} 0 {3.5*period} 0 {3.5*period+edge} {vdd}
++ {4.5*period} {vdd} {4.5*period+edge} 0)
+
+* Cascade, 15 fF on every output
+x1 vdd 0 phi pref a an p1 p1n tsel_pbuf
+x2 vdd 0 phi nref p1 p1n n2 n2n tsel_nbuf
+x3 vdd 0 phi pref n2 n2n p3 p3n tsel_pbuf
+c1 p1 0 15f
+c1n p1n 0 15f
+c2 n2 0 15f
+c2n n2n 0 15f
+c3 p3 0 15f
+c3n p3n 0 15f
+
+.control
+tran 10p 90n
+
+* Each stage is read in its hold phase: P at the end of the crest, N at the end of the trough
+* A bit reads right when the true rail is above vdd/2 and the complement below it
+compose bits values 0 1 1 1 0 1 1 1
+let period = 10n
+let half = v(vdd)[0] / 2
+let wrong_bits = 0
+let worst_margin = 10
+let k = 0
+while k < 8
+  let want = bits[k]
+  let stage = 0
+  while stage < 3
+    if stage = 0
+      let at = (k + 0.7) * period
+      meas tran high find v(p1) at=$&at
+      meas tran low find v(p1n) at=$&at
+    end
+    if stage = 1
+      let at = (k + 1.2) * period
+      meas tran high find v(n2) at=$&at
+      meas tran low find v(n2n) at=$&at
+    end
+    if stage = 2
+      let at = (k + 1.7) * period
+      meas tran high find v(p3) at=$&at
+      meas tran low find v(p3n) at=$&at
+    end
+    let sense = 2 * want - 1
+    let margin = (high - half) * sense
+    if (half - low) * sense < margin
+      let margin = (half - low) * sense
+    end
+    if margin < worst_margin
+      let worst_margin = margin
+    end
+    if margin <= 0
+      let wrong_bits = wrong_bits + 1
+    end
+    let stage = stage + 1
+  end
+  let k = k + 1
+end
+let worst_margin_mv = worst_margin * 1000
+print wrong_bits
+print worst_margin_mv
+.endc
+.end
