@@ -32,7 +32,8 @@ First review
      - The schematic run of pnp_cascade passes at both corners (0 wrong
        bits, worst margin 478 mV at typ and 466 mV at slow;
        ``signoff sim signoff/ecotone.toml tsel_cascade --schematic``).
-       Pending: pnp_cascade on the extracted cells; the study bench that
+       After extraction pnp_cascade reads 0 wrong bits at both corners
+       (480 mV and 468 mV, ``signoff run``). Pending: the study bench that
        keeps the paper's topology and shows it failing.
    * - R2
      - high

@@ -51,6 +51,10 @@ wider than 0.3 um, so Metal1 running beside it for more than 1 um keeps
    * - Diffusion to any cell edge
      - >= 0.105 um
      - half of Act.b, so abutted cells keep 0.21 um
+   * - PMOS diffusion to the cell sides
+     - >= 0.31 um
+     - NW.c, so that a cell at a row end is clean alone; the generator
+       refuses less than 0.18 um (pSD.c, the pSD band stops at the sides)
 
 Wells and implants
 ------------------
