@@ -6,8 +6,9 @@ each step's measured time with the target split of the plan. A step that
 does not exist yet keeps its target.
 
 The measured figures come from ``bash .ci/run`` on a clean clone of main at
-the commit that added ec_tap (run of 2026-12-19, on the 8-core development
-machine, with an empty HOME). Times on 2 cores are not measured yet.
+the commit that added tsel_pbuf and tsel_nbuf (run of 2026-12-19, on the
+8-core development machine, with an empty HOME). Times on 2 cores are not
+measured yet.
 
 .. list-table::
    :header-rows: 1
@@ -19,15 +20,15 @@ machine, with an empty HOME). Times on 2 cores are not measured yet.
    * - Install (venvs)
      - 3 min
      - 4 min
-     - 44 s
+     - 41 s
    * - Layout, schematics, views
      - 1 min
      - 2 min
-     - under 2 s (ec_tap only)
+     - under 3 s (three cells)
    * - Tests (pytest)
      - not split out
      - not split out
-     - 113 s
+     - 133 s
    * - Characterisation, 2 corners
      - 5 min
      - 15 min
@@ -39,11 +40,11 @@ machine, with an empty HOME). Times on 2 cores are not measured yet.
    * - signoff run, faults included
      - 12 min
      - 25 min
-     - 12 s (ec_tap only, no faults)
+     - 12 s (three cells, no faults)
    * - Whole of ``.ci/run``
      - 
      - 60 min
-     - 2 min 50 s
+     - 3 min 13 s
 
 Most of the test time is three groups: the schematic tests, which start
 ``.venv-hdl`` about 40 times (about 50 s), the rule table's two kit DRC runs
