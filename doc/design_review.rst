@@ -33,8 +33,9 @@ First review
        bits, worst margin 478 mV at typ and 466 mV at slow;
        ``signoff sim signoff/ecotone.toml tsel_cascade --schematic``).
        After extraction pnp_cascade reads 0 wrong bits at both corners
-       (480 mV and 468 mV, ``signoff run``). Pending: the study bench that
-       keeps the paper's topology and shows it failing.
+       (480 mV and 468 mV, ``signoff run``). The paper's gate in the same
+       cascade reads 23 of 24 bits wrong at typ and 24 at slow
+       (``benches/study/tsel_paper_gate.sp``, see ``doc/tsel_study.rst``).
    * - R2
      - high
      - Modelled as edge-clocked gates with both outputs low (P) or high (N)
@@ -111,8 +112,13 @@ First review
        process and temperature and that their generator is not built. The
        margins take thresholds at the operating back bias, and the study
        sweeps each reference until pnp_cascade fails.
-     - Pending: the tsel_refs rows and their just-past faults; the reference
-       sweep.
+     - pref_margin and nref_margin from ``benches/tsel_refs.py`` pass at both
+       corners (189 and 199 mV at typ, 175 and 156 mV at slow), and the faults
+       vpref_below_bound and vnref_above_bound fail them. The reference sweep
+       (``benches/study/reference_sweep.py``) finds the cascade working past
+       both bounds, and vpref - vnref above |Vtp| + Vtn by 44 mV (typ) and
+       75 mV (slow) with the locked references. Both are findings in
+       ``signoff/pending``.
    * - R10
      - low
      - A P buffer with constant data takes about 7.5 fJ per cycle at 100 MHz

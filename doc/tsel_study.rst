@@ -1,0 +1,289 @@
+TSEL gate study
+===============
+
+The TSEL gates of the library (tsel_pbuf and tsel_nbuf) are the P and N gates
+of "True Single-Phase Energy-Recovering Logic for Low-Power, High-Speed VLSI"
+(Section 3.1 and 3.2) with two additions. Each gate keeps the paper's
+cross-coupled latch on PHI, the two current switches gated by PHI and the
+function block fed from its reference (PREF for P gates, NREF for N gates).
+To these we added a cross-coupled restoring pair (NMOS to VSS in P gates,
+PMOS to VDD in N gates) and an enable device in series with each latch
+device.
+
+All runs below are from 2026-12-19. The cascade is the one of the
+pnp_cascade row: tsel_pbuf, tsel_nbuf and tsel_pbuf under a ramped PHI at
+100 MHz, 15 fF on every output, input sequence 01110111. A bit reads right
+when, in the stage's hold phase, the true rail is above vdd/2 and the
+complement below it. The margin is the smaller distance of the two rails
+from vdd/2.
+
+Changes from the paper
+----------------------
+
+In the paper's P gate the output that was high falls during the discharge
+phase only until the latch device that discharges it turns off, about
+\|Vtp\| above the other output. At 3 V this leaves room to regenerate. At
+1.2 V the old high output stays near 1 V, the function block then charges
+the other output from PREF, and at the crest both outputs sit within about
+10 mV of each other. The restoring pair pulls the low output to
+the rail, so the latch always resolves and the outputs swing fully. The
+N gate has the dual problem and the dual fix.
+
+The latch enables were added because of a static path. With the restoring
+pair holding YN at 0 in the trough, the latch PMOS between PHI and Y is on
+while the function block holds Y at PREF, so current flows from PREF into PHI
+for the whole trough. The enable in series with each latch device is gated
+by the input that selects that output, so the path to PHI is off while the
+inputs drive the output from the reference.
+
+The paper's gate at 1.2 V
+-------------------------
+
+The study deck ``benches/study/tsel_paper_gate.sp`` holds two cascades under
+the same PHI and input. One is built from the paper's gates with the sizes
+of item R1 in the Design review, section First review (P gate: latch PMOS 0.5/0.13, switches and function
+PMOS 1/0.13; N gate: latch NMOS 0.5/0.13, switches and function NMOS
+0.6/0.13), the other from the library's gates as in their schematics. Both
+are read as the tsel_cascade bench reads its cascade. The devices are
+schematic devices with the kit's models, without parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - Paper's gates, wrong bits of 24
+     - 23
+     - 24
+   * - Paper's gates, worst margin (mV)
+     - -513
+     - -502
+   * - First P stage, lowest YN in the trough before the first 1 (V)
+     - 0.996
+     - 0.969
+   * - First P stage at the crest of the first 1, Y (V)
+     - 1.083
+     - 1.029
+   * - First P stage at the crest of the first 1, YN (V)
+     - 1.074
+     - 1.039
+   * - Library's gates, wrong bits of 24
+     - 0
+     - 0
+   * - Library's gates, worst margin (mV)
+     - 478
+     - 466
+
+Run: ``python3 benches/study/reference_sweep.py paper``, which runs the deck at
+both corners with the locked references (vpref 1.05 V and vnref 0.15 V at
+typ, 1.0 V and 0.10 V at slow), 2026-12-19.
+
+After the first 0 to 1, the old high output of the first stage never gets
+below 0.97 V, and at the following crest both outputs are near 1.03 to
+1.08 V, 9 mV apart at typ and the wrong way round at slow. From then on every
+stage keeps both outputs together. The P outputs sit near 1.03 to 1.09 V at
+every crest and the N outputs near 0.07 to 0.12 V in every trough, because
+each latch device is gated by the other output, which is never low enough to
+turn it on. The only bit read right is the first stage's first 0 at typ, with
+29 mV of margin. The library's gates in the same deck read every bit right,
+and their margins equal those of the schematic sign-off run.
+
+Thresholds and the paper's bounds
+---------------------------------
+
+The paper gives the lowest usable vpref as 2|Vtp| and the highest usable
+vnref as vdd - 2Vtn (Section 3.3). The P switches conduct while PHI is below
+vpref - \|Vtp\| and the N switches while PHI is above vnref + Vtn, so the two
+never conduct together when vpref - vnref < \|Vtp\| + Vtn. We call the
+difference the non-overlap margin.
+
+The thresholds were simulated on a device of the function devices' size
+(PMOS 1/0.13, NMOS 0.6/0.13) with the kit's models, as the gate voltage at
+which the drain current reaches 100 nA x W/L with \|Vds\| = vdd/2. The back
+bias is that of the function devices, Vsb = vdd - vpref for the PMOS and
+Vsb = vnref for the NMOS. The tsel_refs bench, which takes the devices from
+the extracted cells, gives the same thresholds to within 0.1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - \|Vtp\| at Vsb = vdd - vpref (mV)
+     - 430 (Vsb 0.15 V)
+     - 412 (Vsb 0.08 V)
+   * - Vtn at Vsb = vnref (mV)
+     - 426 (Vsb 0.15 V)
+     - 412 (Vsb 0.10 V)
+   * - 2|Vtp|, lowest vpref (mV)
+     - 861
+     - 825
+   * - vdd - 2Vtn, highest vnref (mV)
+     - 349
+     - 256
+   * - vpref - 2|Vtp| (mV)
+     - 189
+     - 175
+   * - (vdd - 2Vtn) - vnref (mV)
+     - 199
+     - 156
+   * - vpref - vnref (mV)
+     - 900
+     - 900
+   * - \|Vtp\| + Vtn (mV)
+     - 856
+     - 825
+   * - Non-overlap margin (mV)
+     - -44
+     - -75
+
+Run: ``python3 benches/study/reference_sweep.py vt`` at both corners,
+2026-12-19. The tsel_refs bench (``signoff sim signoff/ecotone.toml
+tsel_refs``, same day) prints 189, 199 and -44 mV at typ and 175, 156 and
+-75 mV at slow.
+
+The locked corners therefore break the non-overlap condition at both
+corners, by 44 mV at typ and 75 mV at slow.
+
+Reference windows
+-----------------
+
+Each reference was stepped from its corner value in 25 mV steps, 24 steps
+each way, with the other reference at its corner value. Steps outside 0 to
+vdd were left out. Every step is one run of pnp_cascade on the extracted
+cells (Magic parasitics, C only). A step passes with 0 wrong bits and a
+positive margin. A run that fails or cannot be read counts as a failing step.
+The window edge is the last passing step before the first failing one,
+counted from the corner value.
+
+The bound at the corner's back bias takes the threshold at the locked
+reference. The bound at its own back bias is the reference value that
+equals 2|Vtp| (or vdd - 2Vtn) with the threshold taken at that same value,
+which is the stricter reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference
+     - Locked (V)
+     - Passes from (V)
+     - Passes to (V)
+     - First failure (V)
+     - Margin at the edge (mV)
+     - Bound, corner back bias (V)
+     - Bound, own back bias (V)
+     - Edge past the bound (mV)
+   * - typ_1p20V_25C
+     - vpref
+     - 1.050
+     - 0.825
+     - 1.200 (vdd)
+     - 0.800 (5 bits)
+     - 267
+     - 0.861
+     - 0.902
+     - 36 (77)
+   * - typ_1p20V_25C
+     - vnref
+     - 0.150
+     - 0.000
+     - 0.375
+     - 0.400 (5 bits)
+     - 268
+     - 0.349
+     - 0.313
+     - 26 (62)
+   * - slow_1p08V_125C
+     - vpref
+     - 1.000
+     - 0.750
+     - 1.075 (last step)
+     - 0.725 (4 bits)
+     - 187
+     - 0.825
+     - 0.866
+     - 75 (116)
+   * - slow_1p08V_125C
+     - vnref
+     - 0.100
+     - 0.000
+     - 0.325
+     - 0.350 (2 bits)
+     - 237
+     - 0.256
+     - 0.226
+     - 69 (99)
+
+Runs: ``python3 benches/study/reference_sweep.py sweep``, which calls
+``signoff sim signoff/ecotone.toml tsel_cascade --corner CORNER --at
+vpref=...`` (or ``vnref=...``) once for each corner and reference, and
+``python3 benches/study/reference_sweep.py report`` for the edges,
+2026-12-19. The last column is measured from the bound at the corner's back
+bias, and in parentheses from the bound at its own back bias.
+
+No step failed on the side that raises vpref or lowers vnref, up to vdd and
+down to 0 V. The margin there stays at 480 to 482 mV at typ and 467 to
+488 mV at slow. Every edge is abrupt. The last passing step keeps 187 mV or more,
+and the next step reads whole bits wrong with a margin of -540 or -600 mV.
+No step beyond a first failure passed again.
+
+Energy
+------
+
+The latch enables are what make the gates recover energy. Without them
+the PREF to PHI path (and its dual in the N gate) costs more than 100 fJ per
+cycle even with constant data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate and data
+     - With enables (fJ per cycle)
+     - Without enables (fJ per cycle)
+   * - tsel_pbuf, constant
+     - 0.06
+     - 114
+   * - tsel_pbuf, toggling every period
+     - 24
+     - 117
+   * - tsel_nbuf, constant
+     - 0.08
+     - 163
+   * - tsel_nbuf, toggling every period
+     - 18
+     - 161
+
+Runs: ``benches/study/tsel_latch_enable.sp`` (with enables) and
+``benches/study/tsel_trough_path.sp`` (without enables, restoring pair
+0.3 um), tt, 1.2 V, 25 C, 100 MHz, 15 fF per output, net energy summed over
+PHI, the reference and VDD, 2026-12-19. The cell notes give 119 and 159 fJ
+for the two toggling cases without enables. The deck as it stands gives 117
+and 161 fJ, and the other six figures agree with the notes.
+
+Findings
+--------
+
+* The paper's gates do not work at 1.2 V in this process. The cascade reads
+  23 of 24 bits wrong at typ and 24 at slow, while the same deck with the
+  restoring pair and the latch enables reads every bit right with 478 and
+  466 mV of margin.
+* Each reference still evaluates correctly past the paper's bound at both
+  corners. At typ the cascade passes with vpref at 0.825 V, 36 mV below
+  2|Vtp| (0.861 V), and with vnref at 0.375 V, 26 mV above vdd - 2Vtn
+  (0.349 V). At slow it passes with vpref at 0.750 V, 75 mV below 0.825 V,
+  and with vnref at 0.325 V, 69 mV above 0.256 V. The bounds are therefore
+  conservative for the library's gates at 100 MHz, and the pref_margin and
+  nref_margin rows reject references at which the cascade still works.
+  For example, vnref at 0.354 V at typ fails nref_margin, yet lies inside
+  the swept window.
+* The locked references break the non-overlap condition by 44 mV (typ) and
+  75 mV (slow), yet the cascade passes at both corners with 480 and 468 mV.
+  At these two corners the condition is not needed for correct evaluation
+  of the library's gates at 100 MHz. The comment beside the corners in the limits file states that
+  the corners keep vpref - vnref below \|Vtp\| + Vtn, which they do not.
+* The references were swept one at a time. A pair with both references
+  moved towards their edges was not run, and neither were other
+  frequencies or corners.
