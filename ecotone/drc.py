@@ -17,10 +17,17 @@ DECKS = {
 FINISHED = "Total DRC Run time"
 # run_drc.py logs these and goes on, dropping a deck's report from the merge.
 RUN_ERRORS = ("Error parsing", "generated an exception", "Traceback")
+# KLayout's maximal deck segfaults now and then; such a run is started again, at most this often
+ATTEMPTS = 3
+CRASHED = ("returned non-zero exit status 11.", "returned non-zero exit status -11.", "returned non-zero exit status 139.")
 
 
 class DrcError(Exception):
     pass
+
+
+class DrcCrash(DrcError):
+    """KLayout died on a signal; the same run may finish when started again."""
 
 
 # DRC run
@@ -47,7 +54,7 @@ def start_drc(gds, run_dir, top, python=None, deck=None):
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     command = [python or kit_python(), str(deck or kit_deck()), f"--path={gds}", f"--topcell={top}",
-               f"--run_dir={run_dir}", "--no_density"]
+               f"--run_dir={run_dir}", "--no_density", "--density_thr=1"]
     with open(run_dir / "run_drc.out", "w") as out:
         return subprocess.Popen(command, stdout=out, stderr=subprocess.STDOUT, cwd=run_dir, start_new_session=True)
 
@@ -69,7 +76,8 @@ def finish_drc(process, gds, run_dir, top, timeout=DECK_TIMEOUT):
     output = (run_dir / "run_drc.out").read_text(errors="replace")
     if code not in (0, 1) or FINISHED not in output:
         tail = "\n".join(output.splitlines()[-15:])
-        raise DrcError(f"{run_dir}: run_drc.py did not finish (exit {code}):\n{tail}")
+        crashed = any(sign in output for sign in CRASHED)
+        raise (DrcCrash if crashed else DrcError)(f"{run_dir}: run_drc.py did not finish (exit {code}):\n{tail}")
     for line in output.splitlines():
         if any(error in line for error in RUN_ERRORS):
             raise DrcError(f"{run_dir}: run_drc.py reported an error: {line.strip()}")
@@ -82,6 +90,16 @@ def finish_drc(process, gds, run_dir, top, timeout=DECK_TIMEOUT):
     if not report.is_file():
         raise DrcError(f"{run_dir}: the merged report {report.name} is missing")
     return report
+
+
+def run_drc(gds, run_dir, top, timeout=DECK_TIMEOUT, attempts=ATTEMPTS, **options):
+    """One run of the kit's DRC to its end: its merged report. A crash is tried again, up to attempts runs."""
+    for attempt in range(1, attempts + 1):
+        try:
+            return finish_drc(start_drc(gds, run_dir, top, **options), gds, run_dir, top, timeout)
+        except DrcCrash:
+            if attempt == attempts:
+                raise
 
 
 # Report

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from . import ROOT
-from .drc import DECK_TIMEOUT, finish_drc, read_report, start_drc, stop
+from .drc import ATTEMPTS, DECK_TIMEOUT, DrcCrash, finish_drc, read_report, run_drc, start_drc, stop
 from .rules import DBU, RuleError, Rules
 
 GRID = 5
@@ -467,7 +467,11 @@ def check(rules=None, run_root=RUN_ROOT, timeout=DECK_TIMEOUT):
         for side, (gds, run_dir, _) in sides.items():
             processes[side] = start_drc(gds, run_dir, TOP)
         for side, (gds, run_dir, _) in sides.items():
-            reports[side] = read_report(finish_drc(processes[side], gds, run_dir, TOP, timeout))
+            try:
+                report = finish_drc(processes[side], gds, run_dir, TOP, timeout)
+            except DrcCrash:
+                report = run_drc(gds, run_dir, TOP, timeout, ATTEMPTS - 1)
+            reports[side] = read_report(report)
     finally:
         for process in processes.values():
             stop(process)

@@ -37,6 +37,6 @@ def test_inverter_between_taps_is_clean(tmp_path):
     inverter = layout.build(CASES / "sticks" / "inv.stick", tmp_path)
     gds = place_rows([tap, inverter, tap, inverter, tap], tmp_path / "row.gds")
     run_dir = tmp_path / "drc"
-    report = drc.read_report(drc.finish_drc(drc.start_drc(gds, run_dir, ROW), gds, run_dir, ROW))
+    report = drc.read_report(drc.run_drc(gds, run_dir, ROW))
     assert "M1.a" in report.categories
     assert [(marker.rule, str(marker.box)) for marker in report.markers] == []

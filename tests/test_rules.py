@@ -335,3 +335,39 @@ def test_missing_python_fails(monkeypatch):
     monkeypatch.delenv("PYTHON_EXE", raising=False)
     with pytest.raises(DrcError, match=r"PYTHON_EXE"):
         drc.kit_python()
+
+
+# Runs started again after a segfault
+
+def fake_runs(tmp_path, monkeypatch, mode):
+    monkeypatch.setenv("FAKE_DRC", mode)
+    monkeypatch.setenv("FAKE_DRC_STARTS", str(tmp_path / "starts"))
+    gds = tmp_path / "case.gds"
+    gds.write_bytes(b"")
+    try:
+        return drc.run_drc(gds, tmp_path / "drc", rulecases.TOP, timeout=60, python=sys.executable, deck=FAKE)
+    finally:
+        monkeypatch.setenv("FAKE_DRC_STARTS", "")
+
+
+def starts(tmp_path):
+    return int((tmp_path / "starts").read_text())
+
+
+def test_segfault_once_is_run_again(tmp_path, monkeypatch):
+    report = fake_runs(tmp_path, monkeypatch, "segfault_once")
+    assert report.is_file()
+    assert starts(tmp_path) == 2
+
+
+def test_segfault_every_time_fails_after_the_last_attempt(tmp_path, monkeypatch):
+    with pytest.raises(drc.DrcCrash, match="exit status 11"):
+        fake_runs(tmp_path, monkeypatch, "segfault")
+    assert starts(tmp_path) == drc.ATTEMPTS
+
+
+def test_other_failure_is_not_run_again(tmp_path, monkeypatch):
+    with pytest.raises(DrcError) as caught:
+        fake_runs(tmp_path, monkeypatch, "crash")
+    assert not isinstance(caught.value, drc.DrcCrash)
+    assert starts(tmp_path) == 1

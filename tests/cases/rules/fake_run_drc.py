@@ -11,13 +11,25 @@ parser.add_argument("--path")
 parser.add_argument("--topcell")
 parser.add_argument("--run_dir")
 parser.add_argument("--no_density", action="store_true")
+parser.add_argument("--density_thr")
 args = parser.parse_args()
 mode = os.environ["FAKE_DRC"]
+
+# Count starts, for the tests of runs that are started again
+counter = os.environ.get("FAKE_DRC_STARTS")
+starts = 1
+if counter:
+    counter = Path(counter)
+    starts = int(counter.read_text()) + 1 if counter.exists() else 1
+    counter.write_text(str(starts))
 run_dir = Path(args.run_dir)
 prefix = f"{Path(args.path).stem}_{args.topcell}"
 
 if mode == "hang":
     time.sleep(3600)
+if mode == "segfault" or (mode == "segfault_once" and starts == 1):
+    print("subprocess.CalledProcessError: Command 'klayout -b -r sg13g2_maximal.drc' returned non-zero exit status 11.")
+    sys.exit(1)
 if mode == "crash":
     print("Traceback (most recent call last):\nsubprocess.CalledProcessError: klayout returned 1")
     sys.exit(1)
