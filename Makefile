@@ -43,11 +43,26 @@ layout: $(GDS)
 build/gds/%.gds: cells/$$*/$$*.stick rules/sg13g2.toml ecotone/layout.py ecotone/sticks.py ecotone/template.py ecotone/rules.py | .venv/done
 	$(PYTHON) -m ecotone.layout $<
 
-views: build/lef/done
+views: build/lef/done build/lib/done
 
 build/lef/done: $(GDS) ecotone/lef.py $(wildcard cells/*/*.spice) | .venv/done
 	$(PYTHON) -m ecotone.lef
 	touch $@
+
+# Characterisation: lib/*.lib and the latch cells' Verilog are generated and committed
+.PHONY: characterise
+EXTRACTED := build/extracted/tsel_pbuf.spice build/extracted/tsel_nbuf.spice
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
+	signoff extract signoff/ecotone.toml $*
+
+build/lib/done: $(EXTRACTED) ecotone/liberty.py $(wildcard ecotone/characterise/*.py) signoff/ecotone.toml signoff/ecotone.limits.toml | .venv/done
+	$(PYTHON) -m ecotone.characterise
+	touch $@
+
+characterise: build/lib/done
+	cp build/lib/*.lib lib/
+	$(PYTHON) -m ecotone.verilog
 
 update-views: views
 	cp build/lef/*.lef lef/

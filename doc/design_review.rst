@@ -45,8 +45,10 @@ First review
      - P gates are latches enabled by PHI low, N gates latches enabled by PHI
        high. Transparent-phase levels (V_PREF, V_NREF) are stated per pin and
        the dual-rail input is stated with ``legal``.
-     - Pending: signoff logic and arcs on each TSEL cell; a unit test of the
-       Liberty writer's latch groups.
+     - signoff logic, liberty and arcs pass for tsel_pbuf and tsel_nbuf at
+       both corners (``lib/``, from ``python -m ecotone.characterise``);
+       ``tests/test_liberty.py`` checks the latch groups (enable !PHI for P,
+       PHI for N, outputs IQ and IQN).
    * - R3
      - high
      - With reduced swings the 50% threshold is crossed by coupling alone or
@@ -54,8 +56,9 @@ First review
        times the 20 to 80% slew that signoff re-simulates.
      - The restoring pair gives full swing, so the kit's thresholds stay. The
        PHI transition index is the 20 to 80% time, 0.6 of T/4.
-     - Pending: signoff arcs on the TSEL cells; one PHI slew checked against
-       a hand calculation.
+     - signoff arcs pass on the TSEL cells at both corners. The PHI slew
+       index 1.5 ns is checked against 0.6 x T/4 at 100 MHz in
+       ``tests/test_characterise.py``.
    * - R4
      - high
      - A clock tree built for PHI buffers it into clusters, while the abutted
@@ -73,8 +76,8 @@ First review
      - Small delay tables, scalar constraints, several points per deck,
        one thread per run, and a budget sized from a timed first run. The
        characteriser prints its run count.
-     - Pending: measured characterisation time and run count in
-       ``doc/budget.rst``.
+     - The characteriser prints its run count: 44 ngspice runs for the two
+       TSEL cells at two corners, one thread each (``doc/budget.rst``).
    * - R6
      - medium
      - The three horizontal Metal2 tracks cross the kit's vertical Metal2,

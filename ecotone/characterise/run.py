@@ -1,0 +1,249 @@
+"""Characterisation of the latch cells at every corner, and their Liberty files."""
+import json
+import shutil
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from .. import ROOT
+from .. import liberty as lib
+from ..lef import read_lef
+from . import config, latch, measure
+from .measure import MeasureError
+from .ngspice import Pool
+
+EXTRACTED = ROOT / "build" / "extracted"
+SCRATCH = ROOT / "build" / "char"
+BUILT = ROOT / "build" / "lib"
+COMMITTED = ROOT / "lib"
+LEF = ROOT / "lef"
+GENERATOR = "python -m ecotone.characterise"
+LATCH_CELLS = ("tsel_pbuf", "tsel_nbuf")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def library_name(corner):
+    return f"ecotone_{corner.name}"
+
+
+def cell_area(name, lef_folder=LEF):
+    path = Path(lef_folder) / f"{name}.lef"
+    if not path.is_file():
+        raise CharacteriseError(f"{name}: no LEF at {path}")
+    width, height = read_lef(path.read_text(), str(path))[name]["size"]
+    return round(width * height, 6)
+
+
+def netlist(name, folder=EXTRACTED):
+    path = Path(folder) / f"{name}.spice"
+    if not path.is_file():
+        raise CharacteriseError(f"{name}: no extracted netlist at {path}; "
+                                f"run 'signoff extract signoff/ecotone.toml {name}'")
+    return path
+
+
+# Constraint search
+
+def first_offsets(kind):
+    low, high = latch.SETUP_RANGE if kind == "setup" else latch.HOLD_RANGE
+    return list(np.linspace(low, high, latch.FIRST_OFFSETS))
+
+
+def refined_offsets(failing, passing):
+    return list(np.linspace(failing, passing, latch.REFINE_OFFSETS + 2)[1:-1])
+
+
+def _points():
+    return [(clock, data, rising) for clock in range(len(latch.CLOCK_SLEWS))
+            for data in range(len(latch.CONSTRAINT_DATA_SLEWS)) for rising in (True, False)]
+
+
+def measured(result, run, function, *arguments):
+    """A measurement of one run; its failure names the deck and the run."""
+    try:
+        return function(*arguments, result.waves[run.name])
+    except MeasureError as error:
+        raise MeasureError(f"deck {result.deck.name}, run {run.name}: {error}") from error
+
+
+class Job:
+    """One cell at one corner: its decks, round by round, and what they measured."""
+
+    def __init__(self, cell, corner):
+        self.cell = cell
+        self.corner = corner
+        self.prefix = f"{corner.name}.{cell.name}"
+        self.brackets = {kind: {} for kind in ("setup", "hold")}
+        self.offsets = {kind: {point: first_offsets(kind) for point in _points()} for kind in ("setup", "hold")}
+        self.results = {}
+
+    def first_decks(self):
+        cell, corner, prefix = self.cell, self.corner, self.prefix
+        self.runs = {
+            "data": latch.data_arc_runs(cell, corner, prefix),
+            "enable": latch.enable_arc_runs(cell, corner, prefix),
+            "capacitance": latch.capacitance_runs(cell, corner, prefix),
+            "energy": latch.energy_runs(cell, corner, prefix),
+        }
+        decks = [latch.transient_deck(cell, corner, f"{prefix}.{name}", runs) for name, runs in self.runs.items()]
+        leakage, self.leakage_states = latch.leakage_deck(cell, corner, f"{prefix}.leakage")
+        return decks + [leakage] + self.constraint_decks(0)
+
+    def constraint_decks(self, round_number):
+        decks = []
+        for kind in ("setup", "hold"):
+            runs = latch.constraint_runs(self.cell, self.corner, f"{self.prefix}.r{round_number}", kind,
+                                         self.offsets[kind])
+            self.runs[f"{kind}.{round_number}"] = runs
+            decks.append(latch.transient_deck(self.cell, self.corner, f"{self.prefix}.{kind}.{round_number}", runs))
+        return decks
+
+    def take(self, results):
+        for result in results:
+            self.results[result.deck.name] = result
+
+    def judge_round(self, round_number):
+        """Brackets each constraint point and sets the next round's offsets inside it."""
+        for kind in ("setup", "hold"):
+            result = self.results[f"{self.prefix}.{kind}.{round_number}"]
+            outcomes = {}
+            for run in self.runs[f"{kind}.{round_number}"]:
+                passed = measured(result, run, lambda wave: latch.stored(self.cell, run, wave, kind))
+                outcomes.setdefault(run.facts["point"], []).append((run.facts["offset"], passed))
+            for point, pairs in outcomes.items():
+                known = self.brackets[kind].get(point, [])
+                pairs = known + pairs
+                self.brackets[kind][point] = pairs
+                where = f"{result.deck.name} point {point}"
+                failing, passing = measure.boundary([offset for offset, _ in pairs], [ok for _, ok in pairs], where)
+                self.offsets[kind][point] = refined_offsets(failing, passing)
+
+    def constraints(self):
+        """The least passing offset of each point, after the last round."""
+        values = {}
+        for kind in ("setup", "hold"):
+            values[kind] = {}
+            for point, pairs in self.brackets[kind].items():
+                where = f"{self.prefix}.{kind} point {point}"
+                _, passing = measure.boundary([offset for offset, _ in pairs], [ok for _, ok in pairs], where)
+                values[kind][point] = passing
+        return values
+
+    def arcs(self, name, measure_run):
+        result = self.results[f"{self.prefix}.{name}"]
+        figures = {}
+        for run in self.runs[name]:
+            key = (run.facts["slew"], run.facts["load"], run.facts["rising"])
+            figures.setdefault(key, {}).update(measured(result, run, measure_run, self.cell, self.corner, run))
+        return figures
+
+    def capacitances(self):
+        result = self.results[f"{self.prefix}.capacitance"]
+        samples = {}
+        for run in self.runs["capacitance"]:
+            for pin, value in measured(result, run, latch.capacitance, self.cell, self.corner, run).items():
+                samples.setdefault(pin, []).append(value * 1e12)
+        return {pin: float(np.mean(values)) for pin, values in samples.items()}
+
+    def passive_energies(self):
+        """Mean energy of each input edge over the stored states, by pin and slew."""
+        result = self.results[f"{self.prefix}.energy"]
+        samples = {}
+        for run in self.runs["energy"]:
+            for rising, energy in measured(result, run, latch.passive_energy, self.cell, run).items():
+                edges = samples.setdefault(run.facts["pin"], {}).setdefault(run.facts["slew"], {})
+                edges.setdefault(rising, []).append(energy)
+        return {pin: {slew: {rising: float(np.mean(values)) for rising, values in edges.items()}
+                      for slew, edges in slews.items()} for pin, slews in samples.items()}
+
+    def liberty_cell(self):
+        leakage = self.results[f"{self.prefix}.leakage"]
+        leakages = latch.leakage(self.cell, self.leakage_states, leakage.printed, leakage.deck.name)
+        return latch.liberty_cell(self.cell, self.arcs("data", latch.data_arc), self.arcs("enable", latch.enable_arc),
+                                  self.constraints(), self.capacitances(), leakages, self.passive_energies())
+
+
+# Cached cells, so that one cell can be characterised again alone
+
+def _table(data):
+    return lib.Table(**data) if data else None
+
+
+def cell_from_dict(data):
+    pins = []
+    for pin in data["pins"]:
+        timings = [lib.Timing(**{**timing, "tables": {name: _table(table) for name, table in timing["tables"].items()}})
+                   for timing in pin["timings"]]
+        powers = [lib.Power(**{**power, "tables": {name: _table(table) for name, table in power["tables"].items()}})
+                  for power in pin["powers"]]
+        pins.append(lib.Pin(**{**pin, "timings": timings, "powers": powers}))
+    latch_group = lib.Latch(**data["latch"]) if data["latch"] else None
+    return lib.Cell(**{**data, "pins": pins, "latch": latch_group,
+                       "leakage": [tuple(item) for item in data["leakage"]]})
+
+
+def write_libraries(settings, cell_names, scratch=SCRATCH, built=BUILT):
+    built = Path(built)
+    built.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for corner in settings.corners:
+        cells = []
+        for name in cell_names:
+            path = Path(scratch) / corner.name / f"{name}.json"
+            if not path.is_file():
+                raise CharacteriseError(f"{name} has not been characterised at {corner.name} ({path} is missing)")
+            cells.append(cell_from_dict(json.loads(path.read_text())))
+        supplies = {pin: settings.bias(name, pin, corner) for name in cell_names for pin in settings.cells[name].bias}
+        text = lib.library_text(library_name(corner), corner, cells, GENERATOR, supplies)
+        path = built / f"{library_name(corner)}.lib"
+        path.write_text(text)
+        paths.append(path)
+    return paths
+
+
+def characterise(cell_names=LATCH_CELLS, workers=None, scratch=SCRATCH, settings=None, extracted=EXTRACTED,
+                 lef_folder=LEF, out=print):
+    settings = settings or config.read()
+    unknown = [name for name in cell_names if name not in LATCH_CELLS]
+    if unknown:
+        raise CharacteriseError(f"no characteriser for {', '.join(unknown)}")
+    start = time.monotonic()
+    pool = Pool(Path(scratch) / "runs", workers)
+    jobs = []
+    for name in cell_names:
+        path = netlist(name, extracted)
+        area = cell_area(name, lef_folder)
+        for corner in settings.corners:
+            jobs.append(Job(latch.tsel_cell(name, settings, corner, area, str(path)), corner))
+
+    def run(decks):
+        results = pool.run(decks)
+        for job in jobs:
+            job.take([result for result in results if result.deck.name.startswith(job.prefix + ".")])
+
+    run([deck for job in jobs for deck in job.first_decks()])
+    for round_number in range(latch.ROUNDS):
+        for job in jobs:
+            job.judge_round(round_number)
+        if round_number + 1 < latch.ROUNDS:
+            run([deck for job in jobs for deck in job.constraint_decks(round_number + 1)])
+
+    for job in jobs:
+        folder = Path(scratch) / job.corner.name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{job.cell.name}.json").write_text(json.dumps(asdict(job.liberty_cell()), indent=1))
+    out(f"{pool.runs} ngspice runs on {pool.workers} workers, {time.monotonic() - start:.0f} s")
+    return pool
+
+
+def update_committed(built=BUILT, committed=COMMITTED):
+    committed = Path(committed)
+    committed.mkdir(exist_ok=True)
+    for path in sorted(Path(built).glob("*.lib")):
+        shutil.copyfile(path, committed / path.name)
+

@@ -1,0 +1,162 @@
+"""Verilog models of the latch cells, with specify delays from the typical Liberty."""
+import argparse
+import sys
+from pathlib import Path
+
+from . import ROOT
+from . import liberty as lib
+
+TYPICAL = ROOT / "lib" / "ecotone_typ_1p20V_25C.lib"
+OUT = ROOT / "verilog"
+GENERATOR = "python -m ecotone.verilog"
+
+
+class VerilogError(Exception):
+    pass
+
+
+def _table(timing, name, where):
+    tables = [group for group in timing["groups"] if group["type"] == name]
+    if len(tables) != 1:
+        raise VerilogError(f"{where}: no single {name} table")
+    table = tables[0]
+    index_1 = lib.floats(table["attrs"]["index_1"][0][0])
+    index_2 = lib.floats(table["attrs"]["index_2"][0][0]) if "index_2" in table["attrs"] else [None]
+    rows = [lib.floats(row) for row in table["attrs"]["values"][0]]
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise VerilogError(f"{where}: {name} values do not fit the index")
+    return index_1, index_2, rows
+
+
+def nominal(timing, name, where, first_column=False):
+    """The table entry at the middle of each index, or at the first entry of the second one."""
+    index_1, index_2, rows = _table(timing, name, where)
+    column = 0 if first_column else (len(index_2) - 1) // 2
+    return rows[(len(index_1) - 1) // 2][column]
+
+
+def _timings(pin, related, timing_type=None):
+    found = [group for group in lib.groups(pin, "timing") if group["attrs"].get("related_pin") == related
+             and (timing_type is None or group["attrs"].get("timing_type") == timing_type)]
+    return found
+
+
+def latch_model(cell):
+    name = cell["name"]
+    latches = lib.groups(cell, "latch")
+    if len(latches) != 1:
+        raise VerilogError(f"{name}: not a latch cell")
+    latch = latches[0]
+    state, _ = [word.strip() for word in latch["name"].split(",")]
+    enable = latch["attrs"]["enable"]
+    data = latch["attrs"]["data_in"]
+    clock = enable.lstrip("!")
+    transparent_low = enable.startswith("!")
+    pins = {pin["name"]: pin for pin in lib.groups(cell, "pin")}
+    outputs = [pin for pin in pins.values() if pin["attrs"].get("direction") == "output"]
+    inputs = [pin["name"] for pin in pins.values() if pin["attrs"].get("direction") == "input"]
+    data_pins = [pin for pin in inputs if pin != clock]
+    if clock not in pins or not data_pins:
+        raise VerilogError(f"{name}: the latch's enable {enable} is not an input")
+    # The complement input is redundant under the legal inputs, so the model follows the true data pin
+    true_data = data.split("&")[0].strip()
+
+    opening = "negedge" if transparent_low else "posedge"
+    closing = "posedge" if transparent_low else "negedge"
+    paths = []
+    for output in outputs:
+        positive = output["attrs"].get("function") == state
+        for pin in data_pins:
+            timings = _timings(output, pin, "combinational")
+            if len(timings) != 1:
+                raise VerilogError(f"{name}: no single arc {pin} to {output['name']}")
+            where = f"{name} {pin} to {output['name']}"
+            rise, fall = (nominal(timings[0], table, where) for table in ("cell_rise", "cell_fall"))
+            paths.append(f"    ({pin} => {output['name']}) = ({rise:.4g}, {fall:.4g});")
+        edge = "falling_edge" if transparent_low else "rising_edge"
+        timings = _timings(output, clock, edge)
+        if len(timings) != 1:
+            raise VerilogError(f"{name}: no single {edge} arc to {output['name']}")
+        where = f"{name} {clock} to {output['name']}"
+        rise, fall = (nominal(timings[0], table, where) for table in ("cell_rise", "cell_fall"))
+        sense = "+:" if positive else "-:"
+        paths.append(f"    ({opening} {clock} => ({output['name']} {sense} {true_data})) = ({rise:.4g}, {fall:.4g});")
+    checks = []
+    closing_edge = "rising" if transparent_low else "falling"
+    for pin in data_pins:
+        limits = {}
+        for kind in ("setup", "hold"):
+            timings = _timings(pins[pin], clock, f"{kind}_{closing_edge}")
+            if len(timings) != 1:
+                raise VerilogError(f"{name}: no single {kind} of {pin}")
+            where = f"{name} {kind} of {pin}"
+            limits[kind] = max(nominal(timings[0], table, where, first_column=True)
+                               for table in ("rise_constraint", "fall_constraint"))
+        checks.append(f"    $setuphold({closing} {clock}, {pin}, {limits['setup']:.4g}, {limits['hold']:.4g});")
+
+    level = "low" if transparent_low else "high"
+    output_names = [output["name"] for output in outputs]
+    ports = output_names + data_pins + [clock]
+    assigns = [f"  assign {output['name']} = {'' if output['attrs'].get('function') == state else '!'}state;"
+               for output in outputs]
+    lines = [
+        f"// {name}: a latch transparent while {clock} is {level}",
+        "`timescale 1ns/10ps",
+        "`celldefine",
+        f"module {name} ({', '.join(ports)});",
+        f"  output {', '.join(output_names)};",
+        f"  input {', '.join(data_pins + [clock])};",
+        "  reg state;",
+        "",
+        f"  always @({clock} or {true_data})",
+        f"    if ({'!' if transparent_low else ''}{clock})",
+        f"      state = {true_data};",
+        "",
+        *assigns,
+        "",
+        "  specify",
+        *paths,
+        *checks,
+        "  endspecify",
+        "endmodule",
+        "`endcelldefine",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write(library=TYPICAL, out=OUT, cells=None):
+    library = Path(library)
+    if not library.is_file():
+        raise VerilogError(f"no Liberty at {library}")
+    tree = lib.parse(library.read_text())
+    found = {cell["name"]: cell for cell in lib.groups(tree, "cell")}
+    cells = cells or [name for name, cell in found.items() if lib.groups(cell, "latch")]
+    written = []
+    for name in cells:
+        if name not in found:
+            raise VerilogError(f"{library.name} has no cell {name}")
+        source = library.relative_to(ROOT) if library.is_relative_to(ROOT) else library
+        text = f"// Generated by {GENERATOR} from {source}; do not edit\n" + latch_model(found[name])
+        path = Path(out) / f"{name}.v"
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--lib", default=str(TYPICAL))
+    parser.add_argument("--out", default=str(OUT))
+    arguments = parser.parse_args(argv)
+    try:
+        for path in write(arguments.lib, arguments.out, arguments.cells or None):
+            print(f"wrote {path}")
+    except (VerilogError, lib.LibertyError) as error:
+        print(f"verilog: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,229 @@
+import numpy as np
+import pytest
+
+from ecotone.characterise import config, latch, measure, run
+from ecotone.characterise.measure import MeasureError
+from ecotone.characterise.ngspice import Deck, Pool, SpiceError, check_log, kit_folder, read_printed, read_wave
+from ecotone.liberty import Corner
+
+from test_liberty import SETTINGS, TYPICAL, p_cell
+
+CASES = run.ROOT / "tests" / "cases" / "characterise"
+
+
+def ramp(start, duration, low, high, stop=10e-9, points=2001):
+    time = np.linspace(0, stop, points)
+    return time, np.interp(time, [start, start + duration], [low, high])
+
+
+# Crossings, delays and transitions
+
+def test_delay_between_ramps():
+    time, source = ramp(1e-9, 1e-9, 0.15, 1.2)
+    _, output = ramp(1.5e-9, 2e-9, 0.0, 1.05)
+    # 50% of the input at 1.5 ns, 50% of the output at 2.5 ns
+    assert measure.delay(time, source, (0.15, 1.2), True, output, (0.0, 1.05), True) == pytest.approx(1e-9, rel=1e-3)
+
+
+def test_transition_is_twenty_to_eighty():
+    time, output = ramp(1e-9, 2e-9, 1.05, 0.0)
+    assert measure.transition(time, output, (0.0, 1.05), False) == pytest.approx(1.2e-9, rel=1e-3)
+
+
+def test_output_that_stops_short_fails():
+    time, output = ramp(1e-9, 2e-9, 0.0, 0.5)
+    with pytest.raises(MeasureError, match="does not rise through 0.525"):
+        measure.delay(time, output, (0.0, 1.05), True, output, (0.0, 1.05), True)
+
+
+def test_crossing_before_start_is_not_taken():
+    time, output = ramp(1e-9, 1e-9, 0.0, 1.0)
+    with pytest.raises(MeasureError, match="after 3 ns"):
+        measure.crossing(time, output, 0.5, True, after=3e-9)
+
+
+def test_integral_window():
+    time = np.linspace(0, 4e-9, 401)
+    assert measure.integral(time, np.full_like(time, 2e-6), 1e-9, 3e-9) == pytest.approx(4e-15)
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.integral(time, time, 1e-9, 5e-9)
+
+
+# Picks
+
+def test_boundary_brackets_the_least_passing_offset():
+    assert measure.boundary([0.0, 1.0, 2.0, 3.0], [False, False, True, True]) == (1.0, 2.0)
+
+
+def test_boundary_takes_the_pass_above_every_failure():
+    # a pass below a later failure is not trusted
+    assert measure.boundary([0.0, 1.0, 2.0, 3.0], [True, False, True, True]) == (1.0, 2.0)
+
+
+def test_boundary_just_past_the_range_fails():
+    with pytest.raises(MeasureError, match="fails even at 3000 ps"):
+        measure.boundary([0.0, 1e-9, 2e-9, 3e-9], [False, False, False, False])
+    with pytest.raises(MeasureError, match="passes already at 0 ps"):
+        measure.boundary([0.0, 1e-9, 2e-9], [True, True, True])
+
+
+def test_slowest_side_state_in_both_orders():
+    assert measure.slowest({"A=0": 1.2, "A=1": 3.4}) == ("A=1", 3.4)
+    assert measure.slowest({"A=0": 3.4, "A=1": 1.2}) == ("A=0", 3.4)
+    with pytest.raises(MeasureError):
+        measure.slowest({})
+
+
+def test_least_in_both_orders():
+    assert measure.least({"low": 1.0, "high": 2.0}) == ("low", 1.0)
+    assert measure.least({"low": 2.0, "high": 1.0}) == ("high", 1.0)
+
+
+def test_stored_levels():
+    levels = (0.12, 0.95)
+    assert measure.holds(0.95, 0.12, levels, True)
+    assert not measure.holds(0.949, 0.12, levels, True)
+    assert not measure.holds(0.95, 0.121, levels, True)
+    assert measure.holds(0.12, 0.95, levels, False)
+
+
+def test_excursion():
+    time = np.linspace(0, 4e-9, 401)
+    values = np.where((time > 2e-9) & (time < 2.5e-9), 0.6, 0.1)
+    assert measure.excursion(time, values, 1e-9) == pytest.approx(0.5)
+    assert measure.excursion(time, values, 3e-9) == 0.0
+
+
+# Constraint judging
+
+def _hold_run(cell, glitch):
+    """A hold run on a P gate that stores 1, with a glitch on Y after the data leaves."""
+    time = np.linspace(0, 12e-9, 1201)
+    swing = cell.output_rails[1]
+    y = np.full_like(time, swing)
+    y[(time > 6e-9) & (time < 6.5e-9)] -= glitch * swing
+    wave = {"time": time, "v(y)": y, "v(yn)": np.zeros_like(time)}
+    facts = {"point": (0, 0, False), "offset": 0.0, "judge": 11e-9, "change": 5e-9}
+    return latch.Run("hold", {}, {}, 12e-9, facts), wave
+
+
+def test_hold_allows_half_the_swing():
+    cell = p_cell()
+    run_, wave = _hold_run(cell, 0.49)
+    assert latch.stored(cell, run_, wave, "hold")
+    run_, wave = _hold_run(cell, 0.51)
+    assert not latch.stored(cell, run_, wave, "hold")
+
+
+def test_refined_offsets_lie_inside_the_bracket():
+    offsets = run.refined_offsets(1e-9, 2e-9)
+    assert len(offsets) == latch.REFINE_OFFSETS
+    assert min(offsets) > 1e-9 and max(offsets) < 2e-9
+
+
+def test_leakage_state_that_flips_fails():
+    cell = p_cell()
+    states = latch.leakage_states(cell)
+    printed = read_printed((CASES / "printed.txt").read_text(), "leakage")
+    values = latch.leakage(cell, states[1:2], printed, "leakage")
+    assert values == {"!PHI&A&!AN": pytest.approx(18.34243)}
+    with pytest.raises(MeasureError, match="did not keep its stored level"):
+        latch.leakage(cell, states[0:1], printed, "leakage")
+    with pytest.raises(MeasureError, match="no leak1"):
+        latch.leakage(cell, [states[1], states[1]], printed, "leakage")
+
+
+def test_data_arc_loads_one_output_at_a_time():
+    cell = p_cell()
+    runs = latch.data_arc_runs(cell, TYPICAL, "case")
+    assert len(runs) == len(latch.DATA_SLEWS) * len(latch.LOADS) * 2 * 2
+    assert all(len(item.loads) == 1 and item.facts["output"] in item.loads for item in runs)
+
+
+# ngspice output
+
+def test_printed_values():
+    assert read_printed((CASES / "printed.txt").read_text(), "leakage")["leak0"] == pytest.approx(1.834243e-11)
+
+
+def test_garbled_printed_value_fails():
+    with pytest.raises(SpiceError, match="leakage: unparsed value in 'true0 = 1.05000e"):
+        read_printed((CASES / "printed_garbled.txt").read_text(), "leakage")
+
+
+def test_waves():
+    wave = read_wave(CASES / "good.txt", "deck")
+    assert list(wave) == ["time", "v(y)", "v(yn)"]
+    assert wave["v(y)"][1] == 0.5
+
+
+def test_garbled_wave_fails():
+    with pytest.raises(SpiceError, match="deck: garbled.txt line 3 is not numbers"):
+        read_wave(CASES / "garbled.txt", "deck")
+    with pytest.raises(SpiceError, match="line 3 has 2 of 3 columns"):
+        read_wave(CASES / "short_row.txt", "deck")
+    with pytest.raises(SpiceError, match="deck: missing.txt was not written"):
+        read_wave(CASES / "missing.txt", "deck")
+
+
+def test_failed_measure_and_aborted_run_fail():
+    with pytest.raises(SpiceError, match="data: ngspice says 'Error: measure"):
+        check_log((CASES / "failed_measure.log").read_text(), "data")
+    with pytest.raises(SpiceError, match="Timestep too small"):
+        check_log((CASES / "aborted.log").read_text(), "hold")
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(SpiceError, match="kit nokit is not ihp-sg13g2"):
+        kit_folder("nokit")
+
+
+def test_missing_program_fails(tmp_path):
+    with pytest.raises(SpiceError, match="nospice is not installed"):
+        Pool(tmp_path, 1, program="nospice")
+
+
+def test_run_with_unparsed_output_fails(tmp_path):
+    pool = Pool(tmp_path, 1, program=str(CASES / "fake_ngspice"))
+    with pytest.raises(SpiceError, match="divider: unparsed value in 'leak0 = not-a-number'"):
+        pool.run([Deck("divider", (CASES / "divider.sp").read_text())])
+    assert pool.runs == 1
+
+
+def test_ngspice_run(tmp_path):
+    pool = Pool(tmp_path, 1)
+    result, = pool.run([Deck("divider", (CASES / "divider.sp").read_text())])
+    assert result.printed["middle"] == pytest.approx(0.9)
+    assert "set num_threads=1" in (tmp_path / "divider" / ".spiceinit").read_text()
+    assert pool.runs == 1
+
+
+def test_pool_takes_no_more_workers_than_the_machine_gives(tmp_path):
+    assert Pool(tmp_path, 10_000).workers <= len(__import__("os").sched_getaffinity(0))
+
+
+# Inputs of a characterisation
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(run.CharacteriseError, match="no extracted netlist .*signoff extract"):
+        run.netlist("tsel_pbuf", tmp_path)
+
+
+def test_missing_characterisation_fails(tmp_path):
+    with pytest.raises(run.CharacteriseError, match="tsel_pbuf has not been characterised"):
+        run.write_libraries(SETTINGS, ["tsel_pbuf"], tmp_path / "scratch", tmp_path / "lib")
+
+
+def test_levels_from_the_configuration():
+    assert SETTINGS.level("tsel_pbuf", "Y", TYPICAL) == pytest.approx((0.12, 0.95))
+    assert SETTINGS.level("tsel_nbuf", "A", TYPICAL) == pytest.approx((0.0, 1.05))
+    assert config.evaluate("vdd - 0.12", {"vdd": 1.08}) == pytest.approx(0.96)
+    with pytest.raises(config.ConfigError, match="unknown name vbias"):
+        config.evaluate("vbias + 1", {"vdd": 1.2})
+    with pytest.raises(config.ConfigError, match="not a plain expression"):
+        config.evaluate("__import__('os')", {})
+
+
+def test_corners_from_the_locked_limits():
+    corners = {corner.name: corner for corner in config.read().corners}
+    assert corners["slow_1p08V_125C"] == Corner("slow_1p08V_125C", "ss", 1.08, 125.0, {"vpref": 1.0, "vnref": 0.1})
