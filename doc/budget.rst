@@ -6,7 +6,7 @@ each step's measured time with the target split of the plan. A step that
 does not exist yet keeps its target.
 
 The measured figures come from ``bash .ci/run`` on a clean clone of main at
-the commit that added tsel_pbuf and tsel_nbuf (run of 2026-12-19, on the
+the commit that added the TSEL characterisation (run of 2026-12-19, on the
 8-core development machine, with an empty HOME). Times on 2 cores are not
 measured yet.
 
@@ -20,7 +20,7 @@ measured yet.
    * - Install (venvs)
      - 3 min
      - 4 min
-     - 41 s
+     - 42 s
    * - Layout, schematics, views
      - 1 min
      - 2 min
@@ -28,11 +28,11 @@ measured yet.
    * - Tests (pytest)
      - not split out
      - not split out
-     - 133 s
+     - 108 s
    * - Characterisation, 2 corners
      - 5 min
      - 15 min
-     - not built
+     - 102 s (44 ngspice runs, TSEL buffers only, 8 workers)
    * - Block flow
      - 3 min
      - 8 min
@@ -40,12 +40,16 @@ measured yet.
    * - signoff run, faults included
      - 12 min
      - 25 min
-     - 12 s (three cells, no faults)
+     - 30 s (three cells, three faults)
    * - Whole of ``.ci/run``
      - 
      - 60 min
-     - 3 min 13 s
+     - 4 min 51 s
 
 Most of the test time is three groups: the schematic tests, which start
 ``.venv-hdl`` about 40 times (about 50 s), the rule table's two kit DRC runs
 (about 45 s, run in parallel), and the generator's row DRC (about 25 s).
+
+The characteriser runs one ngspice per worker, one thread each, and prints
+its run count. Each of its 44 runs holds many transients: about 2,960 in all
+for two cells at two corners.
