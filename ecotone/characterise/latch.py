@@ -326,35 +326,28 @@ def _output_wave(wave, cell, output):
     return wave[f"v({output.lower()})"]
 
 
-def data_arc(cell, corner, run, wave):
-    """Delay and transition of both outputs for one data edge."""
+def _arc(cell, run, wave, source, source_levels, source_rising):
+    """Delay, transition and energy of the output that a run loads, from one edge of source."""
     time = wave["time"]
-    rising = run.facts["rising"]
     start = run.facts["start"]
     output = run.facts["output"]
-    output_rising = rising == (output == cell.outputs[0])
+    output_rising = run.facts["rising"] == (output == cell.outputs[0])
     where = f"{run.name} {output}"
+    response = _output_wave(wave, cell, output)
     return {output: (
-            measure.delay(time, wave[f"v({cell.data.lower()})"], cell.input_levels, rising,
-                          _output_wave(wave, cell, output), cell.output_rails, output_rising, start, where=where),
-            measure.transition(time, _output_wave(wave, cell, output), cell.output_rails, output_rising, start,
-                               where=where),
+            measure.delay(time, wave[f"v({source.lower()})"], source_levels, source_rising,
+                          response, cell.output_rails, output_rising, start, where=where),
+            measure.transition(time, response, cell.output_rails, output_rising, start, where=where),
             arc_energy(cell, run, wave, output_rising))}
+
+
+def data_arc(cell, corner, run, wave):
+    """Delay and transition of both outputs for one data edge."""
+    return _arc(cell, run, wave, cell.data, cell.input_levels, run.facts["rising"])
 
 
 def enable_arc(cell, corner, run, wave):
-    time = wave["time"]
-    rising = run.facts["rising"]
-    start = run.facts["start"]
-    output = run.facts["output"]
-    output_rising = rising == (output == cell.outputs[0])
-    where = f"{run.name} {output}"
-    return {output: (
-            measure.delay(time, wave[f"v({cell.clock.lower()})"], (0.0, corner.vdd), cell.transparent_high,
-                          _output_wave(wave, cell, output), cell.output_rails, output_rising, start, where=where),
-            measure.transition(time, _output_wave(wave, cell, output), cell.output_rails, output_rising, start,
-                               where=where),
-            arc_energy(cell, run, wave, output_rising))}
+    return _arc(cell, run, wave, cell.clock, (0.0, corner.vdd), cell.transparent_high)
 
 
 def stored(cell, run, wave, kind):
