@@ -1,4 +1,4 @@
-* flop_timing: Q/QN skew and clock-to-Q spread over 01110111 of ec_sdfrq_dr and ec_cdfrq against sg13g2_dfrbp_1
+* flop_compare: Q/QN skew and clock-to-Q spread over 01110111 of ec_sdfrq_dr and ec_cdfrq against sg13g2_dfrbp_1
 
 .param period=10n edge=50p
 
