@@ -40,7 +40,7 @@ wider than 0.3 um, so Metal1 running beside it for more than 1 um keeps
      - y = 2.52 um to 0.31 um past the top edge, full width
      - merges with the NWell of the flipped row above
    * - pSD
-     - y = 2.52 um to the top edge, full width, in cells with PMOS
+     - y = 2.52 um to the top edge, full width, in every cell
      - merges with the flipped row above
    * - PMOS diffusion
      - y >= 2.83 um
@@ -66,7 +66,10 @@ width of every cell, a row carries one continuous well, and even a one-site
 filler between two other cells meets the NWell width rule (NW.a, 0.62 um).
 
 PMOS devices sit under a pSD band that spans the cell from the well edge to
-the top edge. NMOS devices sit below the well edge with no implant drawn, which
+the top edge. Every cell carries the band, even one with no PMOS, because a
+band that stops at a cell side would meet the band of a flipped row above only
+at a corner, which pSD.a and pSD.b refuse. An NWell tie gets a hole in the
+band that keeps 0.03 um of pSD.d1 from the tie. NMOS devices sit below the well edge with no implant drawn, which
 makes them N+. The gap of 0.62 um between the two device bands meets both
 NW.c and NW.d, and also keeps every NFET gate 0.30 um or more from the pSD edge
 (pSD.j).
@@ -124,15 +127,18 @@ for such a landing.
 Taps
 ----
 
-Cells carry no well ties. ec_tap (two sites) ties the NWell to VDD through an
-N+ tie and the substrate to VSS through a P+ tie under its own pSD. Rows place
+Cells carry no well ties. ec_tap (three sites) ties the NWell to VDD through an
+N+ tie and the substrate to VSS through a P+ tie under its own pSD. The N+
+tie sits in a hole of the pSD band, and the tie is sized so that the hole
+meets the enclosed-area rule pSD.l (0.25 um2). Rows place
 an ec_tap at least every 20 um, which puts every device well within the 20 um
 of the latch-up rules LU.a (P+Activ in NWell to an NWell tie) and LU.b
 (N+Activ in PWell to a substrate tie).
 
-The ties sit 0.27 um in from the sides of ec_tap, and the tap's pSD 0.24 um
-in, so ec_tap puts no burden on its neighbours beyond the 0.105 um edge
-keep-out above. The substrate tie sits 0.45 um above the VSS edge, so two
+The substrate tie sits 0.51 um in from the sides of ec_tap and its pSD
+0.48 um in, and the band around the N+ tie keeps 0.39 um of pSD on each side,
+so ec_tap puts no burden on its neighbours beyond the 0.105 um edge keep-out
+above. The substrate tie sits 0.45 um above the VSS edge, so two
 taps stacked in flipped rows keep their ties and pSD apart.
 
 Stick diagrams

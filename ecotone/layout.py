@@ -32,7 +32,10 @@ class Drawing:
         self.shapes.setdefault(layer, []).append(box)
 
     def region(self, layer):
-        return db.Region(self.shapes.get(layer, [])).merged()
+        region = db.Region()
+        for shape in self.shapes.get(layer, []):
+            region.insert(shape)
+        return region.merged()
 
     def where(self, item):
         return f"{self.sticks.path}:{item.line}"
@@ -46,7 +49,7 @@ def _stick_box(drawing, wire):
     (x0, y0), (x1, y1) = wire.start, wire.end
     x0, x1 = sorted((drawing.dbu(x0, where), drawing.dbu(x1, where)))
     y0, y1 = sorted((drawing.dbu(y0, where), drawing.dbu(y1, where)))
-    if y0 == y1:
+    if y0 == y1 and x0 != x1:
         return db.Box(x0 - extend, y0 - half, x1 + extend, y1 + half)
     return db.Box(x0 - half, y0 - extend, x1 + half, y1 + extend)
 
@@ -72,9 +75,10 @@ def _draw_wires(drawing):
     endcap = drawing.rules.dbu("gatpoly_endcap")
     for wire, box in polys:
         for _, diffusion in diffusions:
-            if not box.overlaps(diffusion):
+            # a point stick is a gate drawn only by its end caps
+            if not (box.overlaps(diffusion) or (box.area() == 0 and box.touches(diffusion))):
                 continue
-            if box.height() >= box.width():
+            if wire.start[0] == wire.end[0]:
                 box = box + db.Box(box.left, diffusion.bottom - endcap, box.right, diffusion.top + endcap)
             else:
                 box = box + db.Box(diffusion.left - endcap, box.bottom, diffusion.right + endcap, box.top)
@@ -122,8 +126,15 @@ def _draw_template(drawing, diffusions):
     drawing.add("Metal1", db.Box(0, -rail, width, rail))
     drawing.add("Metal1", db.Box(0, height - rail, width, height + rail))
     drawing.add("NWell", db.Box(0, well, width, height + drawing.dbu(tpl.NWELL_OVERHANG, "NWell overhang")))
-    if any(wire.diffusion == "p" for wire, _ in diffusions):
-        drawing.add("pSD", db.Box(0, well, width, height))
+    # pSD band in every cell, so that no two bands of abutted rows meet only at a corner;
+    # NWell ties get a hole with the pSD.d1 space
+    band = db.Region(db.Box(0, well, width, height))
+    space = drawing.rules.dbu("psd_nwell_nactiv_space")
+    for wire, box in diffusions:
+        if wire.diffusion == "ntie":
+            band -= db.Region(box.enlarged(space, space))
+    for polygon in band.each():
+        drawing.add("pSD", polygon)
     for box in drawing.sticks.boxes:
         corners = [drawing.dbu(value, drawing.where(box)) for value in box.corners]
         drawing.add(box.layer, db.Box(*corners))

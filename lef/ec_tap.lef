@@ -6,7 +6,7 @@ MACRO ec_tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN ec_tap 0 0 ;
-  SIZE 0.96 BY 5.04 ;
+  SIZE 1.44 BY 5.04 ;
   SYMMETRY X Y ;
   SITE EcSite ;
   PIN VDD
@@ -15,8 +15,8 @@ MACRO ec_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 0.960 5.260 ;
-        RECT 0.400 4.310 0.560 4.820 ;
+        RECT 0.000 4.820 1.440 5.260 ;
+        RECT 0.640 4.310 0.800 4.820 ;
     END
   END VDD
   PIN VSS
@@ -25,8 +25,8 @@ MACRO ec_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.400 0.220 0.560 0.730 ;
-        RECT 0.000 -0.220 0.960 0.220 ;
+        RECT 0.640 0.220 0.800 0.730 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
     END
   END VSS
 END ec_tap

@@ -15,7 +15,7 @@ def draw_text(text, tmp_path):
 
 def test_tap_parses():
     parsed = sticks.read(TAP)
-    assert (parsed.name, parsed.sites) == ("ec_tap", 2)
+    assert (parsed.name, parsed.sites) == ("ec_tap", 3)
     assert [wire.diffusion for wire in parsed.wires if wire.kind == "diff"] == ["ptie", "ntie"]
 
 
@@ -114,3 +114,19 @@ def test_tracks_full_width(tmp_path):
 def test_track_twice(tmp_path):
     with pytest.raises(StickError, match="case.stick:3: track PHI given twice"):
         draw_text("cell case sites 3\ntrack PHI\ntrack PHI\n", tmp_path)
+
+
+def test_psd_band_in_every_cell(tmp_path):
+    # a cell with no PMOS still carries the band, so no two bands meet only at a corner
+    drawn = draw_text("cell case sites 2\n", tmp_path)
+    band = [str(shape.bbox()) for shape in drawn.top_cell().shapes(drawn.layer(14, 0)).each()]
+    assert band == ["(0,2520;960,5040)"]
+
+
+def test_ntie_hole_in_band(tmp_path):
+    # the hole keeps pSD.d1 (0.03 um) from the tie on every side
+    drawn = draw_text("cell case sites 3\ndiff ntie 0.42 4.44 1.02 4.44 w=0.42\n", tmp_path)
+    import klayout.db as db
+    band = db.Region(drawn.top_cell().begin_shapes_rec(drawn.layer(14, 0)))
+    hole = db.Region(db.Box(0, 2520, 1440, 5040)) - band
+    assert str(hole.bbox()) == "(390,4200;1050,4680)"
