@@ -49,9 +49,10 @@ build/lef/done: $(GDS) ecotone/lef.py $(wildcard cells/*/*.spice) | .venv/done
 	$(PYTHON) -m ecotone.lef
 	touch $@
 
-# Characterisation: lib/*.lib and the latch cells' Verilog are generated and committed
+# Characterisation: lib/*.lib and the characterised cells' Verilog are generated and committed
 .PHONY: characterise
-EXTRACTED := build/extracted/tsel_pbuf.spice build/extracted/tsel_nbuf.spice
+CHARACTERISED := tsel_pbuf tsel_nbuf ec_cdfrq
+EXTRACTED := $(foreach cell,$(CHARACTERISED),build/extracted/$(cell).spice)
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 	signoff extract signoff/ecotone.toml $*

@@ -84,6 +84,15 @@ class Latch:
 
 
 @dataclass
+class Flop:
+    state: str
+    state_complement: str
+    next_state: str
+    clocked_on: str
+    clear: str = None
+
+
+@dataclass
 class Cell:
     name: str
     area: float
@@ -92,6 +101,7 @@ class Cell:
     latch: Latch = None
     leakage: list = field(default_factory=list)
     physical_only: bool = False
+    ff: Flop = None
 
 
 @dataclass
@@ -195,6 +205,13 @@ def cell_text(cell, indent=2):
         latch = cell.latch
         lines += [f"{pad}  latch ({latch.state}, {latch.state_complement}) {{",
                   f'{pad}    enable : "{latch.enable}";', f'{pad}    data_in : "{latch.data_in}";', f"{pad}  }}"]
+    if cell.ff:
+        ff = cell.ff
+        lines += [f"{pad}  ff ({ff.state}, {ff.state_complement}) {{", f'{pad}    next_state : "{ff.next_state}";',
+                  f'{pad}    clocked_on : "{ff.clocked_on}";']
+        if ff.clear:
+            lines.append(f'{pad}    clear : "{ff.clear}";')
+        lines.append(f"{pad}  }}")
     for pin in cell.pins:
         lines += _pin(pin, indent + 2)
     lines.append(f"{pad}}}")

@@ -1,4 +1,4 @@
-"""Verilog models of the latch cells, with specify delays from the typical Liberty."""
+"""Verilog models of the latch and flip-flop cells, with specify delays from the typical Liberty."""
 import argparse
 import sys
 from pathlib import Path
@@ -124,20 +124,107 @@ def latch_model(cell):
     return "\n".join(lines) + "\n"
 
 
+def _single(pin, related, timing_type, name):
+    timings = _timings(pin, related, timing_type)
+    if len(timings) != 1:
+        raise VerilogError(f"{name}: no single {timing_type} arc from {related} to {pin['name']}")
+    return timings[0]
+
+
+def _limit(pin, clock, kind, name):
+    """The greater of the rise and fall constraints that a table holds, at its nominal entry."""
+    timing = _single(pin, clock, f"{kind}_rising", name)
+    where = f"{name} {kind} of {pin['name']}"
+    tables = [group["type"] for group in timing["groups"] if group["type"] in ("rise_constraint", "fall_constraint")]
+    if not tables:
+        raise VerilogError(f"{where}: no constraint table")
+    return max(nominal(timing, table, where, first_column=True) for table in tables)
+
+
+def flop_model(cell):
+    name = cell["name"]
+    flops = lib.groups(cell, "ff")
+    if len(flops) != 1:
+        raise VerilogError(f"{name}: not a flip-flop cell")
+    flop = flops[0]
+    state, _ = [word.strip() for word in flop["name"].split(",")]
+    clock = flop["attrs"]["clocked_on"]
+    clear = flop["attrs"].get("clear", "")
+    if not clear.startswith("!"):
+        raise VerilogError(f"{name}: the model takes an active-low clear, not '{clear}'")
+    clear_pin = clear[1:]
+    next_state = flop["attrs"]["next_state"]
+    pins = {pin["name"]: pin for pin in lib.groups(cell, "pin")}
+    outputs = [pin for pin in pins.values() if pin["attrs"].get("direction") == "output"]
+    inputs = [pin["name"] for pin in pins.values() if pin["attrs"].get("direction") == "input"]
+    if clock not in pins or clear_pin not in pins:
+        raise VerilogError(f"{name}: the clock {clock} or the clear {clear_pin} is not an input")
+    data_pins = [pin for pin in inputs if pin not in (clock, clear_pin)]
+
+    paths = []
+    for output in outputs:
+        where = f"{name} {clock} to {output['name']}"
+        timing = _single(output, clock, "rising_edge", name)
+        rise, fall = (nominal(timing, table, where) for table in ("cell_rise", "cell_fall"))
+        paths.append(f"    (posedge {clock} => ({output['name']} : {data_pins[0]})) = ({rise:.4g}, {fall:.4g});")
+        positive = output["attrs"].get("function") == state
+        timing = _single(output, clear_pin, "clear", name)
+        table = "cell_fall" if positive else "cell_rise"
+        delay = nominal(timing, table, f"{name} {clear_pin} to {output['name']}")
+        paths.append(f"    (negedge {clear_pin} => ({output['name']} : 1'b{0 if positive else 1})) = {delay:.4g};")
+    checks = []
+    for pin in data_pins:
+        setup, hold = (_limit(pins[pin], clock, kind, name) for kind in ("setup", "hold"))
+        checks.append(f"    $setuphold(posedge {clock}, {pin}, {setup:.4g}, {hold:.4g});")
+    recovery, removal = (_limit(pins[clear_pin], clock, kind, name) for kind in ("recovery", "removal"))
+    checks.append(f"    $recrem(posedge {clear_pin}, posedge {clock}, {recovery:.4g}, {removal:.4g});")
+
+    output_names = [output["name"] for output in outputs]
+    assigns = [f"  assign {output['name']} = {'' if output['attrs'].get('function') == state else '!'}state;"
+               for output in outputs]
+    lines = [
+        f"// {name}: a flip-flop on the rising edge of {clock}, cleared while {clear_pin} is low",
+        "`timescale 1ns/10ps",
+        "`celldefine",
+        f"module {name} ({', '.join(output_names + [clock] + data_pins + [clear_pin])});",
+        f"  output {', '.join(output_names)};",
+        f"  input {', '.join([clock] + data_pins + [clear_pin])};",
+        "  reg state;",
+        "",
+        f"  always @(posedge {clock} or negedge {clear_pin})",
+        f"    if (!{clear_pin})",
+        "      state <= 1'b0;",
+        "    else",
+        f"      state <= {next_state};",
+        "",
+        *assigns,
+        "",
+        "  specify",
+        *paths,
+        *checks,
+        "  endspecify",
+        "endmodule",
+        "`endcelldefine",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def write(library=TYPICAL, out=OUT, cells=None):
     library = Path(library)
     if not library.is_file():
         raise VerilogError(f"no Liberty at {library}")
     tree = lib.parse(library.read_text())
     found = {cell["name"]: cell for cell in lib.groups(tree, "cell")}
-    cells = cells or [name for name, cell in found.items() if lib.groups(cell, "latch")]
+    cells = cells or [name for name, cell in found.items() if lib.groups(cell, "latch") or lib.groups(cell, "ff")]
     written = []
     for name in cells:
         if name not in found:
             raise VerilogError(f"{library.name} has no cell {name}")
         source = library.relative_to(ROOT) if library.is_relative_to(ROOT) else library
-        text = f"// Generated by {GENERATOR} from {source}; do not edit\n" + latch_model(found[name])
+        model = flop_model if lib.groups(found[name], "ff") else latch_model
+        text = f"// Generated by {GENERATOR} from {source}; do not edit\n" + model(found[name])
         path = Path(out) / f"{name}.v"
+        path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         written.append(path)
     return written

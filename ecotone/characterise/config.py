@@ -73,6 +73,7 @@ class Settings:
     kit: str
     corners: list
     cells: dict
+    library: list = field(default_factory=list)
 
     def corner(self, name):
         for corner in self.corners:
@@ -117,4 +118,5 @@ def read(path=CONFIG):
             if "ports" in entry:
                 cells[entry["name"]] = CellSettings(entry["name"], entry["ports"].split(),
                                                     entry.get("bias", {}), entry.get("levels", {}))
-    return Settings(KIT, listed, cells)
+    library = [name for part in parts for name in part.get("library", {}).get("cells", [])]
+    return Settings(KIT, listed, cells, library)

@@ -10,7 +10,8 @@ import numpy as np
 from .. import ROOT
 from .. import liberty as lib
 from ..lef import read_lef
-from . import config, latch, measure
+from . import config, flop, latch, measure
+from .flop_run import FlopJob
 from .measure import MeasureError
 from .ngspice import Pool
 
@@ -21,17 +22,26 @@ COMMITTED = ROOT / "lib"
 LEF = ROOT / "lef"
 GENERATOR = "python -m ecotone.characterise"
 LATCH_CELLS = ("tsel_pbuf", "tsel_nbuf")
+FLOP_CELLS = tuple(flop.FLOPS)
+CHARACTERISED = LATCH_CELLS + FLOP_CELLS
 
 
 class CharacteriseError(Exception):
     pass
 
 
-def library_name(corner):
-    return f"ecotone_{corner.name}"
+def library_name(corner, name="ecotone"):
+    return f"{name}_{corner.name}"
 
 
-def cell_area(name, lef_folder=LEF):
+def library_cells(settings):
+    """The cells of the configuration's library that have a characteriser, in its order."""
+    return [name for name in settings.library if name in CHARACTERISED]
+
+
+def cell_area(name, lef_folder=LEF, areas=None):
+    if areas and name in areas:
+        return areas[name]
     path = Path(lef_folder) / f"{name}.lef"
     if not path.is_file():
         raise CharacteriseError(f"{name}: no LEF at {path}")
@@ -39,7 +49,13 @@ def cell_area(name, lef_folder=LEF):
     return round(width * height, 6)
 
 
-def netlist(name, folder=EXTRACTED):
+def netlist(name, folder=EXTRACTED, pattern=None):
+    """The extracted netlist, or the one that `pattern` names with {cell}, such as the schematic."""
+    if pattern:
+        path = ROOT / pattern.format(cell=name)
+        if not path.is_file():
+            raise CharacteriseError(f"{name}: no netlist at {path}")
+        return path
     path = Path(folder) / f"{name}.spice"
     if not path.is_file():
         raise CharacteriseError(f"{name}: no extracted netlist at {path}; "
@@ -78,6 +94,7 @@ class Job:
         self.cell = cell
         self.corner = corner
         self.prefix = f"{corner.name}.{cell.name}"
+        self.rounds = latch.ROUNDS
         self.brackets = {kind: {} for kind in ("setup", "hold")}
         self.offsets = {kind: {point: first_offsets(kind) for point in _points()} for kind in ("setup", "hold")}
         self.results = {}
@@ -183,43 +200,49 @@ def cell_from_dict(data):
                   for power in pin["powers"]]
         pins.append(lib.Pin(**{**pin, "timings": timings, "powers": powers}))
     latch_group = lib.Latch(**data["latch"]) if data["latch"] else None
-    return lib.Cell(**{**data, "pins": pins, "latch": latch_group,
+    flop_group = lib.Flop(**data["ff"]) if data.get("ff") else None
+    return lib.Cell(**{**data, "pins": pins, "latch": latch_group, "ff": flop_group,
                        "leakage": [tuple(item) for item in data["leakage"]]})
 
 
-def write_libraries(settings, cell_names, scratch=SCRATCH, built=BUILT):
+def write_libraries(settings, cell_names, scratch=SCRATCH, built=BUILT, name="ecotone"):
     built = Path(built)
     built.mkdir(parents=True, exist_ok=True)
     paths = []
     for corner in settings.corners:
         cells = []
-        for name in cell_names:
-            path = Path(scratch) / corner.name / f"{name}.json"
+        for cell in cell_names:
+            path = Path(scratch) / corner.name / f"{cell}.json"
             if not path.is_file():
-                raise CharacteriseError(f"{name} has not been characterised at {corner.name} ({path} is missing)")
+                raise CharacteriseError(f"{cell} has not been characterised at {corner.name} ({path} is missing)")
             cells.append(cell_from_dict(json.loads(path.read_text())))
-        supplies = {pin: settings.bias(name, pin, corner) for name in cell_names for pin in settings.cells[name].bias}
-        text = lib.library_text(library_name(corner), corner, cells, GENERATOR, supplies)
-        path = built / f"{library_name(corner)}.lib"
+        supplies = {pin: settings.bias(cell, pin, corner) for cell in cell_names for pin in settings.cells[cell].bias}
+        text = lib.library_text(library_name(corner, name), corner, cells, GENERATOR, supplies)
+        path = built / f"{library_name(corner, name)}.lib"
         path.write_text(text)
         paths.append(path)
     return paths
 
 
 def characterise(cell_names=LATCH_CELLS, workers=None, scratch=SCRATCH, settings=None, extracted=EXTRACTED,
-                 lef_folder=LEF, out=print):
+                 lef_folder=LEF, out=print, pattern=None, areas=None):
     settings = settings or config.read()
-    unknown = [name for name in cell_names if name not in LATCH_CELLS]
+    if not cell_names:
+        raise CharacteriseError("no cell to characterise")
+    unknown = [name for name in cell_names if name not in CHARACTERISED]
     if unknown:
         raise CharacteriseError(f"no characteriser for {', '.join(unknown)}")
     start = time.monotonic()
     pool = Pool(Path(scratch) / "runs", workers)
     jobs = []
     for name in cell_names:
-        path = netlist(name, extracted)
-        area = cell_area(name, lef_folder)
+        path = netlist(name, extracted, pattern)
+        area = cell_area(name, lef_folder, areas)
         for corner in settings.corners:
-            jobs.append(Job(latch.tsel_cell(name, settings, corner, area, str(path)), corner))
+            if name in LATCH_CELLS:
+                jobs.append(Job(latch.tsel_cell(name, settings, corner, area, str(path)), corner))
+            else:
+                jobs.append(FlopJob(flop.flop_cell(name, settings, corner, area, str(path)), corner))
 
     def run(decks):
         results = pool.run(decks)
@@ -227,11 +250,13 @@ def characterise(cell_names=LATCH_CELLS, workers=None, scratch=SCRATCH, settings
             job.take([result for result in results if result.deck.name.startswith(job.prefix + ".")])
 
     run([deck for job in jobs for deck in job.first_decks()])
-    for round_number in range(latch.ROUNDS):
+    for round_number in range(max(job.rounds for job in jobs)):
         for job in jobs:
-            job.judge_round(round_number)
-        if round_number + 1 < latch.ROUNDS:
-            run([deck for job in jobs for deck in job.constraint_decks(round_number + 1)])
+            if round_number < job.rounds:
+                job.judge_round(round_number)
+        later = [job for job in jobs if round_number + 1 < job.rounds]
+        if later:
+            run([deck for job in later for deck in job.constraint_decks(round_number + 1)])
 
     for job in jobs:
         folder = Path(scratch) / job.corner.name

@@ -1,0 +1,11 @@
+kind = "models"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[library]
+cells = ["ec_cdfrq"]
