@@ -104,10 +104,8 @@ First review
      - RN forces the sense amplifier into precharge, and it re-arms only after
        CK has been low.
      - signoff logic's state walk passes on the extracted ec_cdfrq at both
-       corners. The own bench vector with RN pulsed while CK is 1
-       (``benches/flop_function.sp``) passes on schematics; it runs on the
-       extracted cells once ec_sdfrq_dr, which the same deck drives, is
-       drawn.
+       corners, and so does the own bench vector with RN pulsed while CK is
+       1 (``benches/flop_function.sp``, row cdfrq_function, 0 wrong samples).
    * - R9
      - medium
      - No fixed reference pair holds over process and temperature (ss 25 C
