@@ -6,9 +6,10 @@ each step's measured time with the target split of the plan. A step that
 does not exist yet keeps its target.
 
 The measured figures come from ``bash .ci/run`` on a clean clone of main at
-the commit that added the TSEL characterisation (run of 2026-12-19, on the
-8-core development machine, with an empty HOME). Times on 2 cores are not
-measured yet.
+the commit that added ec_sdfrq_dr (run of 2026-12-19, on the 8-core
+development machine, with an empty HOME). The whole run took 9 min 41 s.
+Times on 2 cores are not measured yet. Scaled by the core count, the
+characterisation alone would take about 16 minutes there.
 
 .. list-table::
    :header-rows: 1
@@ -20,19 +21,19 @@ measured yet.
    * - Install (venvs)
      - 3 min
      - 4 min
-     - 42 s
+     - 44 s
    * - Layout, schematics, views
      - 1 min
      - 2 min
-     - under 3 s (three cells)
-   * - Tests (pytest)
-     - not split out
-     - not split out
-     - 108 s
+     - under 5 s (five cells)
    * - Characterisation, 2 corners
      - 5 min
      - 15 min
-     - 102 s (44 ngspice runs, TSEL buffers only, 8 workers)
+     - 240 s (242 ngspice runs, four cells)
+   * - Tests (pytest)
+     - not split out
+     - not split out
+     - 119 s
    * - Block flow
      - 3 min
      - 8 min
@@ -40,16 +41,18 @@ measured yet.
    * - signoff run, faults included
      - 12 min
      - 25 min
-     - 30 s (three cells, three faults)
+     - about 3 min (five cells, four faults)
    * - Whole of ``.ci/run``
      - 
      - 60 min
-     - 4 min 51 s
+     - 9 min 41 s
+
+The characteriser runs one ngspice per worker, one thread each, and prints
+its run count. The TSEL buffers take 44 runs at two corners and the two
+flip-flops 198, most of them in the bisection of ec_sdfrq_dr's setup and hold
+(about 300 of its 546 transients per corner). In signoff the arcs check is
+the longest step (107 s), then spec (the cascade, reference and flop benches).
 
 Most of the test time is three groups: the schematic tests, which start
 ``.venv-hdl`` about 40 times (about 50 s), the rule table's two kit DRC runs
 (about 45 s, run in parallel), and the generator's row DRC (about 25 s).
-
-The characteriser runs one ngspice per worker, one thread each, and prints
-its run count. Each of its 44 runs holds many transients: about 2,960 in all
-for two cells at two corners.

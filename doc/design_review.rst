@@ -76,8 +76,9 @@ First review
      - Small delay tables, scalar constraints, several points per deck,
        one thread per run, and a budget sized from a timed first run. The
        characteriser prints its run count.
-     - The characteriser prints its run count: 44 ngspice runs for the two
-       TSEL cells at two corners, one thread each (``doc/budget.rst``).
+     - The characteriser prints its run count: 242 ngspice runs for the two
+       TSEL cells and the two flops at two corners, one thread each, in 240 s
+       on 8 cores (``doc/budget.rst``). Not yet timed on 2 cores.
    * - R6
      - medium
      - The three horizontal Metal2 tracks cross the kit's vertical Metal2,
