@@ -111,16 +111,13 @@ def latch_model(cell):
         f"  always @({clock} or {true_data})",
         f"    if ({'!' if transparent_low else ''}{clock})",
         f"      state = {true_data};",
-        "",
-        *assigns,
-        "",
-        "  specify",
-        *paths,
-        *checks,
-        "  endspecify",
-        "endmodule",
-        "`endcelldefine",
     ]
+    return _finish(lines, assigns, paths, checks)
+
+
+def _finish(lines, assigns, paths, checks):
+    """The module's outputs, specify block and end, after its behaviour."""
+    lines = lines + ["", *assigns, "", "  specify", *paths, *checks, "  endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
@@ -196,17 +193,8 @@ def flop_model(cell):
         "      state <= 1'b0;",
         "    else",
         f"      state <= {next_state};",
-        "",
-        *assigns,
-        "",
-        "  specify",
-        *paths,
-        *checks,
-        "  endspecify",
-        "endmodule",
-        "`endcelldefine",
     ]
-    return "\n".join(lines) + "\n"
+    return _finish(lines, assigns, paths, checks)
 
 
 def write(library=TYPICAL, out=OUT, cells=None):
