@@ -35,6 +35,8 @@ crn qrn 0 15f
 tran 2p 95n
 
 * Q changes at the edges of bits 1, 4 and 5; each crossing is the first after T/4 before its edge
+* A measure that finds no crossing leaves its value at -1, and then no figure is printed
+let failed = 0
 compose edges values 1 4 5
 let period = 10n
 let half = v(vdd)[0] / 2
@@ -44,12 +46,21 @@ let skew = vector(2) * 0
 let k = 0
 while k < 3
   let start = (edges[k] + 0.25) * period
+  let tck = -1
+  let tqs = -1
+  let tqsn = -1
+  let tqc = -1
+  let tqr = -1
+  let tqrn = -1
   meas tran tck when v(ck)=$&half rise=1 td=$&start
   meas tran tqs when v(qs)=$&half cross=1 td=$&start
   meas tran tqsn when v(qsn)=$&half cross=1 td=$&start
   meas tran tqc when v(qc)=$&half cross=1 td=$&start
   meas tran tqr when v(qr)=$&half cross=1 td=$&start
   meas tran tqrn when v(qrn)=$&half cross=1 td=$&start
+  if tck < 0 | tqs < 0 | tqsn < 0 | tqc < 0 | tqr < 0 | tqrn < 0
+    let failed = 1
+  end
   let delay = vector(3)
   let delay[0] = tqs - tck
   let delay[1] = tqc - tck
@@ -79,11 +90,19 @@ compose clears values 7.65 9.1
 let k = 0
 while k < 2
   let start = clears[k] * period - period / 8
+  let trn = -1
+  let tqs = -1
+  let tqsn = -1
+  let tqc = -1
+  let tqr = -1
   meas tran trn when v(rn)=$&half fall=1 td=$&start
   meas tran tqs when v(qs)=$&half fall=1 td=$&start
   meas tran tqsn when v(qsn)=$&half rise=1 td=$&start
   meas tran tqc when v(qc)=$&half fall=1 td=$&start
   meas tran tqr when v(qr)=$&half fall=1 td=$&start
+  if trn < 0 | tqs < 0 | tqsn < 0 | tqc < 0 | tqr < 0
+    let failed = 1
+  end
   let delay = vector(3)
   let delay[0] = tqs - trn
   if tqsn > tqs
@@ -116,10 +135,14 @@ let dfrbp_clear_to_q_ps = clear[2] * 1e12
 let sdfrq_dr_skew_ratio = sdfrq_dr_skew_ps / dfrbp_skew_ps
 let sdfrq_dr_spread_ratio = sdfrq_dr_spread_ps / dfrbp_spread_ps
 let cdfrq_spread_ratio = cdfrq_spread_ps / dfrbp_spread_ps
-print sdfrq_dr_skew_ps dfrbp_skew_ps sdfrq_dr_skew_ratio
-print sdfrq_dr_spread_ps cdfrq_spread_ps dfrbp_spread_ps
-print sdfrq_dr_spread_ratio cdfrq_spread_ratio
-print sdfrq_dr_clock_to_q_ps cdfrq_clock_to_q_ps dfrbp_clock_to_q_ps
-print sdfrq_dr_clear_to_q_ps cdfrq_clear_to_q_ps dfrbp_clear_to_q_ps
+if failed = 0
+  print sdfrq_dr_skew_ps dfrbp_skew_ps sdfrq_dr_skew_ratio
+  print sdfrq_dr_spread_ps cdfrq_spread_ps dfrbp_spread_ps
+  print sdfrq_dr_spread_ratio cdfrq_spread_ratio
+  print sdfrq_dr_clock_to_q_ps cdfrq_clock_to_q_ps dfrbp_clock_to_q_ps
+  print sdfrq_dr_clear_to_q_ps cdfrq_clear_to_q_ps dfrbp_clear_to_q_ps
+else
+  echo "flop_compare: an output never crossed vdd/2, so no figure is printed"
+end
 .endc
 .end
