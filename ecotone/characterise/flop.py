@@ -9,7 +9,7 @@ from . import measure
 from .config import ConfigError
 from .latch import Run
 from .measure import MeasureError
-from .ngspice import Deck, model_lines
+from .ngspice import MAX_STEP, OPTIONS, RAMP, STEP, Deck, model_lines
 
 # Index grids
 CLOCK_SLEWS = [0.05, 0.3, 1.0]
@@ -20,7 +20,6 @@ CONSTRAINT_DATA_SLEWS = [0.1]
 PASSIVE_SLEWS = [0.1]
 
 # Stimulus: the clear is released, one clock pulse loads the prior state, then the inputs take their places
-RAMP = 1 / 0.6
 FAST = 50e-12
 RELEASE = 0.3e-9
 LOAD = 1.0e-9
@@ -28,9 +27,6 @@ UNLOAD = 2.0e-9
 CHANGE = 2.5e-9
 EDGE = 4.0e-9
 WINDOW = 3e-9
-STEP = 1e-12
-MAX_STEP = 10e-12
-OPTIONS = ".option method=gear reltol=1e-4 gmin=1e-15"
 LEAKAGE_OPTIONS = ".option method=gear reltol=1e-4 gmin=1e-15 abstol=1e-15"
 LEAKAGE_MAX_STEP = 1e-6
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from .. import liberty as lib
 from . import measure
 from .measure import MeasureError
-from .ngspice import Deck, model_lines
+from .ngspice import MAX_STEP, OPTIONS, RAMP, STEP, Deck, model_lines
 
 # Index grids
 # PHI is a trapezoid of T/4 edges at 100 MHz: a 2.5 ns ramp, 1.5 ns from 20% to 80%
@@ -14,14 +14,10 @@ LOADS = [0.003, 0.01, 0.03]
 CONSTRAINT_DATA_SLEWS = [0.05, 0.5]
 
 # Stimulus
-RAMP = 1 / 0.6
 FAST = 100e-12
 SETTLE = 1e-9
 WINDOW = 6e-9
 JUDGE_AFTER = 3.5e-9
-STEP = 1e-12
-MAX_STEP = 10e-12
-OPTIONS = ".option method=gear reltol=1e-4 gmin=1e-15"
 
 # A stored output may move by up to half its swing while the data leaves after the closing edge
 STAND = 0.5

@@ -13,6 +13,12 @@ import numpy as np
 
 from .config import KIT
 
+# Transient settings shared by every characterisation deck; RAMP turns a 20 to 80% slew into a full ramp
+RAMP = 1 / 0.6
+STEP = 1e-12
+MAX_STEP = 10e-12
+OPTIONS = ".option method=gear reltol=1e-4 gmin=1e-15"
+
 # A hung run fails; no run of a cell comes near this
 RUN_TIMEOUT = 1800
 LOG_ERRORS = re.compile(r"^\s*(error|.*\berror:|.*simulation\(s\) aborted|.*timestep too small|.*measure .* failed)",
