@@ -145,7 +145,9 @@ tsel_refs``, same day) prints 189, 199 and -44 mV at typ and 175, 156 and
 -75 mV at slow.
 
 The locked corners therefore break the non-overlap condition at both
-corners, by 44 mV at typ and 75 mV at slow.
+corners, by 44 mV at typ and 75 mV at slow, so the P and N switches conduct
+together for a short time near the middle of each PHI ramp. The comment
+beside the corners in the limits file says the same.
 
 Reference windows
 -----------------
@@ -237,6 +239,13 @@ The latch enables are what make the gates recover energy. Without them
 the PREF to PHI path (and its dual in the N gate) costs more than 100 fJ per
 cycle even with constant data.
 
+The locked row tsel_hold_energy bounds the constant-data figure at 1 fJ per
+cycle for every TSEL gate, worst over every legal held input vector (100 MHz,
+15 fF per output). An enable gated by one input only serves the buffers. In
+tsel_pao21 and tsel_nxor2 each output's enable will be a copy of the other
+output's function block. The row's bench comes with tsel_pao21, and until
+then the row stands in ``signoff/pending``.
+
 .. list-table::
    :header-rows: 1
 
@@ -282,8 +291,7 @@ Findings
 * The locked references break the non-overlap condition by 44 mV (typ) and
   75 mV (slow), yet the cascade passes at both corners with 480 and 468 mV.
   At these two corners the condition is not needed for correct evaluation
-  of the library's gates at 100 MHz. The comment beside the corners in the limits file states that
-  the corners keep vpref - vnref below \|Vtp\| + Vtn, which they do not.
+  of the library's gates at 100 MHz.
 * The references were swept one at a time. A pair with both references
   moved towards their edges was not run, and neither were other
   frequencies or corners.
