@@ -195,3 +195,98 @@ cases. Where a case was simulated, the run is named.
        CK at the start of the crest, PHI rises T/8 before CK and falls 3T/8
        after it.
      - Pending: the block's SDC is not written (review:S3_phi_sdc_edges).
+
+Review of the changes after the first landing
+---------------------------------------------
+
+One reviewer read the changed parts of the plan (latch enables, flops after
+extraction, the valid chain, PHI's edges in the SDC and faults planted in
+both views) and the next six work items, with three schematic runs of its
+own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - The plan expected a Q path in which every edge passes one NMOS-driven
+       and one PMOS-driven transition to track the corners. A two-stage
+       output path balanced at tt (-0.06 ps) reads -1.17 ps at ss, 2.3 times
+       the 0.5 ps of the extracted sg13g2_dfrbp_1, and one 5 nm step moves
+       it 0.73 ps there. Neither flop's paths are that symmetric anyway.
+     - No tracking claim. The balance is tuned at the slow corner on the
+       extracted netlist with a trim device whose grid step moves the slow
+       figure well under 0.5 ps, and typ is then checked against its own
+       bar. Sweeps step 5 nm near the zero.
+     - Pending: sdfrq_dr_spread and cdfrq_spread fail after extraction
+       (``ecotone:spec:sdfrq_dr_spread``, ``ecotone:spec:cdfrq_spread``),
+       and ec_edfsq is not drawn (``ecotone:spec:edfsq_spread``). The
+       sweep tables belong in the cell notes once the flops are resized.
+   * - T2
+     - high
+     - An enable gated by one input serves the buffers only. In tsel_pao21
+       no single input is off exactly when A C + B = 1, and in tsel_nxor2
+       an enable gated by one rail is on for half the vectors, so the S1
+       path reopens (30 uA, 114 fJ per cycle at 100 MHz). pnp_cascade still
+       reads right, and xor_energy gates nothing.
+     - Each output's enable is a copy of the other output's function block
+       (for tsel_pao21 on the true rails, B in series with A and C in
+       parallel). The locked row tsel_hold_energy bounds the net energy per
+       cycle with the inputs held, worst over every legal vector, at 1 fJ.
+     - Pending: the row is locked, and its bench lands with tsel_pao21
+       (``ecotone:spec:tsel_hold_energy``). tsel_pbuf reads 0.06 fJ and
+       tsel_nbuf 0.08 fJ per cycle on schematics (``doc/tsel_study.rst``).
+   * - T3
+     - high
+     - 242 characterisation runs took 240 s on 8 cores, so at least 16
+       minutes on 2 cores with four of nine cells characterised, and
+       ec_edfsq alone adds 100 to 160 runs.
+     - A budget in measured worker-seconds with a run budget for each new
+       cell and pytest in the table, constraint searches cut to the
+       resolution the arcs check needs, and CI timed on 2 cores before
+       ec_edfsq is drawn.
+     - ``doc/budget.rst``, from ``bash .ci/run`` on a clean clone under
+       ``taskset -c 0,1`` and on all 8 cores.
+   * - T4
+     - medium
+     - A valid chain one flop short flags the reset-state sum of 0 as valid
+       at CK edge 4, one edge before the first real sum is captured. Icarus
+       and ngspice on the same netlist agree, so comparing them cannot see
+       it.
+     - The vector bench compares every output flagged valid with A + B + CI
+       from the generated vectors, and checks that valid stays low for
+       exactly the adder's latency after reset.
+     - Pending: the block is not built (``review:T4_valid_against_sum``).
+   * - T5
+     - medium
+     - The planned hand check (switched capacitance times VDD squared times
+       toggle rate) gives 10.8 fJ for a static XOR on 15 fF with random
+       data, twice the right 5.4 fJ, and tsel_nxor2 is an N gate with no
+       PREF.
+     - 1/2 C VDD^2 per output transition. The TSEL energy is checked over
+       VDD, NREF and PHI.
+     - Pending: tsel_nxor2 is not drawn (``review:T5_xor_hand_check``).
+
+The reviewer found these sound: PHI's SDC edges (the P gates close at 52%
+and 54% of the rise and the N gates at 48% and 47%), a latency of four P
+stages, and the reference overlap, with no wrong bit at ss from 280 MHz down
+to 10 MHz.
+
+Faults planted in both views
+----------------------------
+
+A swap of two inputs is planted as the designer would make it, in the
+schematic and the sticks alike, so LVS passes and only the function checks
+can catch it. ``tests/faults/d_si_swap.patch`` swaps D and SI at the scan
+mux of ec_sdfrq_dr in the schematic generator, its netlist, the sticks and
+the LEF. It is entered twice in ``signoff/ecotone.toml``: d_si_swap_logic
+must fail the logic check against the Verilog model, and
+d_si_swap_function must fail the sdfrq_dr_function row of
+``benches/flop_function.sp``. The earlier patch, which swaps the two inputs
+in the schematic only, stays as d_si_swap_schematic and must fail LVS.
