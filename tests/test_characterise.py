@@ -3,7 +3,8 @@ import pytest
 
 from ecotone.characterise import config, latch, measure, run
 from ecotone.characterise.measure import MeasureError
-from ecotone.characterise.ngspice import Deck, Pool, SpiceError, check_log, kit_folder, read_printed, read_wave
+from ecotone.characterise.ngspice import (Deck, Pool, SpiceError, check_log, group_name, kit_folder, read_printed,
+                                         read_wave)
 from ecotone.liberty import Corner
 
 from test_liberty import SETTINGS, TYPICAL, p_cell
@@ -227,3 +228,8 @@ def test_levels_from_the_configuration():
 def test_corners_from_the_locked_limits():
     corners = {corner.name: corner for corner in config.read().corners}
     assert corners["slow_1p08V_125C"] == Corner("slow_1p08V_125C", "ss", 1.08, 125.0, {"vpref": 1.0, "vnref": 0.1})
+
+
+def test_group_name_drops_the_corner_and_the_numbers():
+    assert group_name("typ_1p20V_25C.ec_cdfrq.search.3.1") == "ec_cdfrq.search"
+    assert group_name("slow_1p08V_125C.tsel_pbuf.leakage") == "tsel_pbuf.leakage"

@@ -137,6 +137,31 @@ def test_pushout_just_past_the_limit_fails():
     assert search.passing == 0.2e-9
 
 
+def _bracketed(failing, passing):
+    search = flop.Search("setup", "D", True, {}, (0, 0), nominal=200e-12)
+    search.failing, search.passing = failing, passing
+    return search
+
+
+def test_search_stops_within_a_share_of_its_value():
+    width = flop.SHARE * 100e-12
+    assert _bracketed(100e-12 - width * 0.999, 100e-12).offsets(3) == []
+    assert len(_bracketed(100e-12 - width * 1.001, 100e-12).offsets(3)) == 1
+    assert _bracketed(-100e-12 - width * 0.999, -100e-12).offsets(3) == []
+    assert len(_bracketed(-100e-12 - width * 1.001, -100e-12).offsets(3)) == 1
+
+
+def test_search_near_zero_stops_at_the_resolution():
+    assert _bracketed(-flop.RESOLUTION * 0.999, 0.0).offsets(3) == []
+    assert len(_bracketed(-flop.RESOLUTION * 1.001, 0.0).offsets(3)) == 1
+
+
+def test_search_before_its_first_round_is_not_done():
+    search = flop.Search("setup", "D", True, {}, (0, 0))
+    assert search.offsets(0) == [search.failing, search.passing]
+    assert not search.done
+
+
 def test_search_range_that_does_not_bracket_fails():
     search = flop.Search("hold", "D", False, {}, (0, 0))
     with pytest.raises(MeasureError, match="case: fails even at 1000 ps"):

@@ -18,8 +18,8 @@ module ec_cdfrq (Q, CK, D, DN, RN);
   specify
     (posedge CK => (Q : D)) = (0.4175, 0.4117);
     (negedge RN => (Q : 1'b0)) = 0.4275;
-    $setuphold(posedge CK, D, -0.1455, 0.2983);
-    $setuphold(posedge CK, DN, -0.1455, 0.2983);
+    $setuphold(posedge CK, D, -0.1367, 0.3203);
+    $setuphold(posedge CK, DN, -0.1367, 0.3203);
     $recrem(posedge RN, posedge CK, 0.1094, -0.08984);
   endspecify
 endmodule

@@ -21,10 +21,10 @@ module ec_sdfrq_dr (Q, QN, CK, D, SI, SE, RN);
     (negedge RN => (Q : 1'b0)) = 0.3463;
     (posedge CK => (QN : D)) = (0.4608, 0.4329);
     (negedge RN => (QN : 1'b1)) = 0.4523;
-    $setuphold(posedge CK, D, 0.1167, -0.02246);
-    $setuphold(posedge CK, SI, 0.1182, -0.02246);
-    $setuphold(posedge CK, SE, 0.1753, -0.01807);
-    $recrem(posedge RN, posedge CK, 0.04639, -0.02832);
+    $setuphold(posedge CK, D, 0.1211, -0.02246);
+    $setuphold(posedge CK, SI, 0.1211, -0.02246);
+    $setuphold(posedge CK, SE, 0.1797, -0.01807);
+    $recrem(posedge RN, posedge CK, 0.04785, -0.02832);
   endspecify
 endmodule
 `endcelldefine

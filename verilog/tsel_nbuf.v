@@ -21,8 +21,8 @@ module tsel_nbuf (Y, YN, A, AN, PHI);
     (A => YN) = (0.5376, 0.3481);
     (AN => YN) = (0.5376, 0.3481);
     (posedge PHI => (YN -: A)) = (0.717, 0.7532);
-    $setuphold(negedge PHI, A, 0.965, -0.885);
-    $setuphold(negedge PHI, AN, 0.965, -0.885);
+    $setuphold(negedge PHI, A, 1.01, -0.8542);
+    $setuphold(negedge PHI, AN, 1.01, -0.8542);
   endspecify
 endmodule
 `endcelldefine

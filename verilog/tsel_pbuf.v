@@ -21,8 +21,8 @@ module tsel_pbuf (Y, YN, A, AN, PHI);
     (A => YN) = (0.4668, 0.7061);
     (AN => YN) = (0.4668, 0.7061);
     (negedge PHI => (YN -: A)) = (0.8312, 0.8326);
-    $setuphold(posedge PHI, A, 1.37, -1.34);
-    $setuphold(posedge PHI, AN, 1.37, -1.34);
+    $setuphold(posedge PHI, A, 1.375, -1.323);
+    $setuphold(posedge PHI, AN, 1.375, -1.323);
   endspecify
 endmodule
 `endcelldefine

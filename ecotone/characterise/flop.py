@@ -34,6 +34,10 @@ LEAKAGE_MAX_STEP = 1e-6
 SEARCH_EDGE = 5.0e-9
 SEARCH_RANGE = (-0.5e-9, 1.0e-9)
 STEPS = 10
+# The arcs check tests at the value and 30% short of it. A search stops once its bracket is within a tenth of
+# the passing offset, or within RESOLUTION near zero, so 30% short always lies past the failing end.
+SHARE = 0.1
+RESOLUTION = 1.5e-12
 JUDGE_AFTER = 2.5e-9
 # A run passes while its clock-to-output delay is at most this much over the one at the range's far end
 PUSHOUT = 0.1
@@ -254,9 +258,15 @@ class Search:
     def name(self):
         return f"{self.kind}.{self.pin}.{'rise' if self.rising else 'fall'}.{self.point[0]}.{self.point[1]}.{tag(self.state)}"
 
+    @property
+    def done(self):
+        return self.nominal is not None and self.passing - self.failing <= max(RESOLUTION, SHARE * abs(self.passing))
+
     def offsets(self, round_number):
         if round_number == 0:
             return [self.failing, self.passing]
+        if self.done:
+            return []
         return [(self.failing + self.passing) / 2]
 
     def passes(self, delay):

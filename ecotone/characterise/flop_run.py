@@ -25,6 +25,7 @@ class FlopJob:
         self.rounds = flop.STEPS + 1
         self.runs = {}
         self.searched = {}
+        self.asked = {}
         self.results = {}
 
     def _decks(self, group, runs, options=flop.OPTIONS, max_step=flop.MAX_STEP, size=DECK_RUNS):
@@ -52,7 +53,8 @@ class FlopJob:
 
     def constraint_decks(self, round_number):
         runs = []
-        for search in self.searches:
+        self.asked[round_number] = [search for search in self.searches if search.offsets(round_number)]
+        for search in self.asked[round_number]:
             for number, offset in enumerate(search.offsets(round_number)):
                 run = flop.constraint_run(self.cell, search, offset, f"{self.prefix}.r{round_number}", number)
                 self.searched[run.name] = search
@@ -68,7 +70,9 @@ class FlopJob:
         for result, run in self._group(f"search.{round_number}"):
             delay = measured(result, run, flop.response, self.cell, run)
             outcomes.setdefault(id(self.searched[run.name]), {})[run.facts["offset"]] = delay
-        for search in self.searches:
+        for search in self.asked[round_number]:
+            if id(search) not in outcomes:
+                raise MeasureError(f"{self.prefix} {search.name()}: round {round_number} has no outcome")
             search.take(round_number, outcomes[id(search)], f"{self.prefix} {search.name()}")
 
     def constraints(self):

@@ -22,12 +22,14 @@ JUDGE_AFTER = 3.5e-9
 # A stored output may move by up to half its swing while the data leaves after the closing edge
 STAND = 0.5
 
-# Constraint search: offsets of the data edge from the clock's 50% point, by count
-SETUP_RANGE = (-1.0e-9, 3.0e-9)
-HOLD_RANGE = (-2.0e-9, 2.0e-9)
+# Constraint search: offsets of the data edge from the clock's 50% point, by count. PHI's slow ramp keeps
+# setup above 0.5 ns and hold below -0.5 ns. Two rounds bracket each point within 52 ps, under a tenth of
+# the smallest constraint, because the arcs check tests at the value and 30% short of it.
+SETUP_RANGE = (-0.5e-9, 2.0e-9)
+HOLD_RANGE = (-2.0e-9, 0.5e-9)
 FIRST_OFFSETS = 9
-REFINE_OFFSETS = 9
-ROUNDS = 3
+REFINE_OFFSETS = 5
+ROUNDS = 2
 
 
 @dataclass

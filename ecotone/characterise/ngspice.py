@@ -104,6 +104,14 @@ def check_log(log, deck_name):
             raise SpiceError(f"{deck_name}: ngspice says '{line.strip()}'")
 
 
+def group_name(deck_name):
+    """A deck's name without its corner and its numbers: ec_cdfrq.search for typ.ec_cdfrq.search.3.1."""
+    parts = deck_name.split(".")[1:]
+    while parts and parts[-1].isdigit():
+        parts.pop()
+    return ".".join(parts)
+
+
 class Pool:
     """Runs decks on a number of workers; counts the runs and their time."""
 
@@ -116,6 +124,7 @@ class Pool:
         self.program = program
         self.runs = 0
         self.seconds = 0.0
+        self.groups = {}
         self._lock = threading.Lock()
         if not shutil.which(program):
             raise SpiceError(f"{program} is not installed")
@@ -143,6 +152,9 @@ class Pool:
             with self._lock:
                 self.runs += 1
                 self.seconds += time.monotonic() - start
+                group = self.groups.setdefault(group_name(deck.name), [0, 0.0])
+                group[0] += 1
+                group[1] += time.monotonic() - start
         log = done.stdout + done.stderr
         (folder / "deck.log").write_text(log)
         if done.returncode != 0:

@@ -262,7 +262,10 @@ def characterise(cell_names=LATCH_CELLS, workers=None, scratch=SCRATCH, settings
         folder = Path(scratch) / job.corner.name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{job.cell.name}.json").write_text(json.dumps(asdict(job.liberty_cell()), indent=1))
-    out(f"{pool.runs} ngspice runs on {pool.workers} workers, {time.monotonic() - start:.0f} s")
+    out(f"{pool.runs} ngspice runs on {pool.workers} workers, {time.monotonic() - start:.0f} s, "
+        f"{pool.seconds:.0f} worker-seconds")
+    for group, (runs, seconds) in sorted(pool.groups.items()):
+        out(f"  {group}: {runs} runs, {seconds:.0f} worker-seconds")
     return pool
 
 
