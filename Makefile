@@ -1,6 +1,8 @@
 # ecotone-phase: cell library for IHP SG13G2
 
-PYTHON_EXE ?= /opt/eda/bin/python3
+SHELL := /bin/bash
+export TIMEFORMAT := %R s wall, %U s user, %S s system
+export PYTHON_EXE ?= /opt/eda/bin/python3
 PYTHON := .venv/bin/python
 HDL_PYTHON := .venv-hdl/bin/python
 export PDK_ROOT ?= /opt/pdk
@@ -73,8 +75,8 @@ signoff: views
 	signoff run signoff/ecotone.toml
 
 test: views .venv-hdl/done
-	$(PYTHON) -m pytest -q tests
-	signoff run signoff/ecotone.toml
+	time $(PYTHON) -m pytest -q tests
+	time signoff run signoff/ecotone.toml
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
