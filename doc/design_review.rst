@@ -76,9 +76,11 @@ First review
      - Small delay tables, scalar constraints, several points per deck,
        one thread per run, and a budget sized from a timed first run. The
        characteriser prints its run count.
-     - The characteriser prints its run count: 242 ngspice runs for the two
-       TSEL cells and the two flops at two corners, one thread each, in 240 s
-       on 8 cores (``doc/budget.rst``). Not yet timed on 2 cores.
+     - The characteriser prints its run count and worker-seconds: 209
+       ngspice runs for the two TSEL cells and the two flops at two corners,
+       one thread each, in 323 s on 8 cores and 1,175 s on 2 cores, about
+       2,100 to 2,300 worker-seconds (``doc/budget.rst``, both runs of
+       ``bash .ci/run`` on 2026-12-20).
    * - R6
      - medium
      - The three horizontal Metal2 tracks cross the kit's vertical Metal2,
@@ -252,7 +254,10 @@ own.
        resolution the arcs check needs, and CI timed on 2 cores before
        ec_edfsq is drawn.
      - ``doc/budget.rst``, from ``bash .ci/run`` on a clean clone under
-       ``taskset -c 0,1`` and on all 8 cores.
+       ``taskset -c 0,1`` (35 min 14 s) and on all 8 cores (14 min 47 s),
+       2026-12-20, with a run budget for every cell still to come. The
+       searches now stop at a tenth of their value, which cut the
+       characterisation from 2,766 to 2,209 worker-seconds.
    * - T4
      - medium
      - A valid chain one flop short flags the reset-state sum of 0 as valid
