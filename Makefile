@@ -12,9 +12,9 @@ STICKS := $(wildcard cells/*/*.stick)
 SCHEMATICS := $(wildcard cells/*/*_schematic.py)
 GDS := $(foreach stick,$(STICKS),build/gds/$(basename $(notdir $(stick))).gds)
 
-.PHONY: all venvs schematics layout views update-views signoff test clean
+.PHONY: all venvs schematics layout views update-views signoff test clean platform block
 
-all: views signoff
+all: views block signoff
 
 # Environments
 venvs: .venv/done .venv-hdl/done
@@ -70,11 +70,38 @@ characterise: build/lib/done
 update-views: views
 	cp build/lef/*.lef lef/
 
+# Block: the pipe placed and routed by OpenROAD-flow-scripts on a platform
+# assembled in build/platform from the kit's and block/platform
+export FLOW_HOME ?= /opt/orfs/flow
+KIT_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+KIT_FILES := lef/sg13g2_tech.lef setRC.tcl fastroute.tcl sg13g2.lyt sg13g2.lyp sg13g2.map IHP_rcx_patterns.rules
+NUM_CORES ?= $(shell nproc)
+BLOCK_RESULTS := build/block/orfs/results/ihp-sg13g2/pipe/base
+
+platform: build/platform/done
+
+build/platform/done: $(wildcard block/platform/*)
+	rm -rf build/platform
+	mkdir -p build/platform
+	cd $(KIT_PLATFORM) && cp --parents $(KIT_FILES) $(CURDIR)/build/platform/
+	cp block/platform/* build/platform/
+	touch $@
+
+block: build/block/pipe/6_final.odb
+
+build/block/pipe/6_final.odb: build/platform/done $(GDS) $(wildcard lef/*.lef lib/*.lib block/pipe/*)
+	rm -rf build/block
+	mkdir -p build/block/pipe
+	cd build/block && time env -u MAKEFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/pipe/config.mk WORK_HOME=$(CURDIR)/build/block/orfs \
+	    ECOTONE_ROOT=$(CURDIR) NUM_CORES=$(NUM_CORES) > flow.log 2>&1 || { tail -40 flow.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.v build/block/pipe/
+
 # Sign-off and tests
-signoff: views
+signoff: views block
 	signoff run signoff/ecotone.toml
 
-test: views .venv-hdl/done
+test: views block .venv-hdl/done
 	time $(PYTHON) -m pytest -q tests
 	time signoff run signoff/ecotone.toml
 	@echo "Open items (signoff/pending):"

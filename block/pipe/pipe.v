@@ -1,0 +1,40 @@
+// pipe: four bits launched by a scan chain of ec_sdfrq_dr, carried through a
+// TSEL P, N, P pipeline and captured by ec_cdfrq.
+module pipe (CK, PHI, RN, SE, SI, D, Q, SO);
+  input CK, PHI, RN, SE, SI;
+  input [3:0] D;
+  output [3:0] Q;
+  output SO;
+
+  wire [2:0] launch;
+  wire [3:0] launch_n;
+  wire [3:0] stage1, stage1_n, stage2, stage2_n, stage3, stage3_n;
+
+  // Launch flops and scan chain
+  ec_sdfrq_dr launch_0 (.CK(CK), .D(D[0]), .SI(SI),        .SE(SE), .RN(RN), .Q(launch[0]), .QN(launch_n[0]));
+  ec_sdfrq_dr launch_1 (.CK(CK), .D(D[1]), .SI(launch[0]), .SE(SE), .RN(RN), .Q(launch[1]), .QN(launch_n[1]));
+  ec_sdfrq_dr launch_2 (.CK(CK), .D(D[2]), .SI(launch[1]), .SE(SE), .RN(RN), .Q(launch[2]), .QN(launch_n[2]));
+  ec_sdfrq_dr launch_3 (.CK(CK), .D(D[3]), .SI(launch[2]), .SE(SE), .RN(RN), .Q(SO), .QN(launch_n[3]));
+
+  // TSEL stages; the last launch flop's Q is also the scan output
+  tsel_pbuf stage1_0 (.PHI(PHI), .A(launch[0]), .AN(launch_n[0]), .Y(stage1[0]), .YN(stage1_n[0]));
+  tsel_pbuf stage1_1 (.PHI(PHI), .A(launch[1]), .AN(launch_n[1]), .Y(stage1[1]), .YN(stage1_n[1]));
+  tsel_pbuf stage1_2 (.PHI(PHI), .A(launch[2]), .AN(launch_n[2]), .Y(stage1[2]), .YN(stage1_n[2]));
+  tsel_pbuf stage1_3 (.PHI(PHI), .A(SO), .AN(launch_n[3]), .Y(stage1[3]), .YN(stage1_n[3]));
+
+  tsel_nbuf stage2_0 (.PHI(PHI), .A(stage1[0]), .AN(stage1_n[0]), .Y(stage2[0]), .YN(stage2_n[0]));
+  tsel_nbuf stage2_1 (.PHI(PHI), .A(stage1[1]), .AN(stage1_n[1]), .Y(stage2[1]), .YN(stage2_n[1]));
+  tsel_nbuf stage2_2 (.PHI(PHI), .A(stage1[2]), .AN(stage1_n[2]), .Y(stage2[2]), .YN(stage2_n[2]));
+  tsel_nbuf stage2_3 (.PHI(PHI), .A(stage1[3]), .AN(stage1_n[3]), .Y(stage2[3]), .YN(stage2_n[3]));
+
+  tsel_pbuf stage3_0 (.PHI(PHI), .A(stage2[0]), .AN(stage2_n[0]), .Y(stage3[0]), .YN(stage3_n[0]));
+  tsel_pbuf stage3_1 (.PHI(PHI), .A(stage2[1]), .AN(stage2_n[1]), .Y(stage3[1]), .YN(stage3_n[1]));
+  tsel_pbuf stage3_2 (.PHI(PHI), .A(stage2[2]), .AN(stage2_n[2]), .Y(stage3[2]), .YN(stage3_n[2]));
+  tsel_pbuf stage3_3 (.PHI(PHI), .A(stage2[3]), .AN(stage2_n[3]), .Y(stage3[3]), .YN(stage3_n[3]));
+
+  // Capture flops
+  ec_cdfrq capture_0 (.CK(CK), .D(stage3[0]), .DN(stage3_n[0]), .RN(RN), .Q(Q[0]));
+  ec_cdfrq capture_1 (.CK(CK), .D(stage3[1]), .DN(stage3_n[1]), .RN(RN), .Q(Q[1]));
+  ec_cdfrq capture_2 (.CK(CK), .D(stage3[2]), .DN(stage3_n[2]), .RN(RN), .Q(Q[2]));
+  ec_cdfrq capture_3 (.CK(CK), .D(stage3[3]), .DN(stage3_n[3]), .RN(RN), .Q(Q[3]));
+endmodule

@@ -1,0 +1,2 @@
+source $::env(PLATFORM_DIR)/tsel_grid.tcl
+tsel_grid::straps
