@@ -131,7 +131,7 @@ def cell_lef(gds, spice=None, rules=None):
 
 
 def read_lef(text, path="<lef>"):
-    """Macros of a cell LEF: {name: {"size": (w, h), "site": str, "pins": {pin: {"use": str, "rects": [...]}},
+    """Macros of a cell LEF: {name: {"size": (w, h), "site": str, "pins": {pin: {"use": str, "direction": str, "rects": [...]}},
     "obs": [...]}}, rects as (layer, x0, y0, x1, y1). Statements it does not know fail with the line."""
     macros, macro, pin, layer, block = {}, None, None, None, None
     for number, raw in enumerate(text.splitlines(), 1):
@@ -158,10 +158,12 @@ def read_lef(text, path="<lef>"):
             macro["size"] = (_lef_number(words[1], where), _lef_number(words[3], where))
         elif head == "SITE" and pin is None and block is None:
             macro["site"] = words[1]
+        elif head == "DIRECTION" and pin is not None and block is None:
+            pin["direction"] = words[1]
         elif head in ("CLASS", "ORIGIN", "FOREIGN", "SYMMETRY", "DIRECTION", "SHAPE", "PROPERTY") or head.startswith("ANTENNA"):
             pass
         elif head == "PIN" and len(words) == 2:
-            pin = macro["pins"].setdefault(words[1], {"use": "SIGNAL", "rects": []})
+            pin = macro["pins"].setdefault(words[1], {"use": "SIGNAL", "direction": "INOUT", "rects": []})
         elif head == "USE" and pin is not None:
             pin["use"] = words[1]
         elif head in ("PORT", "OBS"):
