@@ -11,6 +11,9 @@ development machine, with an empty HOME). The whole run took 9 min 41 s.
 Times on 2 cores are not measured yet. Scaled by the core count, the
 characterisation alone would take about 16 minutes there.
 
+The block flow's figure comes from ``make block`` alone, on six of the eight
+cores (``taskset -c 2-7``, NUM_CORES=6): 226 s wall and 379 s of CPU time.
+
 .. list-table::
    :header-rows: 1
 
@@ -37,7 +40,7 @@ characterisation alone would take about 16 minutes there.
    * - Block flow
      - 3 min
      - 8 min
-     - not built
+     - 226 s (pipe block, six cores; 143 s of it detailed routing)
    * - signoff run, faults included
      - 12 min
      - 25 min

@@ -66,8 +66,14 @@ First review
        routed LVS fails.
      - PHI is never buffered. The clock tree is built for CK only, and PHI is
        dont_touch in the flow and ideal in the SDC.
-     - Pending: the routed check; a flow test that no cell output drives a
-       PHI pin.
+     - The routed check passes on the pipe block (``make block``, then
+       ``signoff run signoff/ecotone.toml --only routed``: KLayout DRC clean,
+       472 devices match in LVS). ``tests/test_block.py`` fails where a cell
+       output drives a PHI pin or a PHI pin lies on a net that the PHI port
+       does not feed, and passes on the routed DEF. PHI is a special net
+       with dont_touch, drawn by the grid script. No clock tree is built
+       yet, because the library has no buffer (Routed block, section What
+       the flow leaves out).
    * - R5
      - high
      - Characterisation as first planned needs about 10,000 ngspice runs per
@@ -88,7 +94,12 @@ First review
        4 and 8, see ``doc/template.rst``). PHI, PREF and NREF are strapped on
        Metal3 in the block, and block pins sit on Metal4.
      - ``tests/test_template.py`` checks every pin in ``lef/`` for a legal
-       landing. Pending: abutment of the TSEL cells and the routed check.
+       landing. signoff's abutment and routed checks pass (``signoff run
+       signoff/ecotone.toml --only routed,abutment`` on the pipe block from
+       ``make block``). ``tests/test_block.py`` fails where any net's Metal2
+       overlaps a reserved track it does not own, and passes on the routed
+       DEF. The straps are on Metal3 and the block pins on Metal4 (Routed
+       block, section Supplies and the TSEL grid).
    * - R7
      - medium
      - ec_cdfrq and ec_edfsq have no scan input and the library has no
@@ -194,7 +205,9 @@ cases. Where a case was simulated, the run is named.
      - The SDC defines PHI's edges at its 50% crossings, as Liberty does. With
        CK at the start of the crest, PHI rises T/8 before CK and falls 3T/8
        after it.
-     - Pending: the block's SDC is not written (review:S3_phi_sdc_edges).
+     - The pipe block's SDC puts PHI's rising edge at 7T/8, T/8 before
+       CK, and its falling edge at 11T/8, 3T/8 after CK (Routed block,
+       section Clocks).
 
 Review of the changes after the first landing
 ---------------------------------------------

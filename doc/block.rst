@@ -1,0 +1,188 @@
+Routed block
+============
+
+The pipe block (``block/pipe``) is the library's routed block. It carries
+four bits from launch flops through a TSEL P, N, P pipeline into capture
+flops, so it uses every row cell drawn so far: ec_sdfrq_dr, tsel_pbuf,
+tsel_nbuf, ec_cdfrq and ec_tap. OpenROAD-flow-scripts places and routes it
+with ``make block``, and the ``routed`` check of ``signoff run`` runs the
+kit's DRC and LVS on the result (``build/block/pipe/6_final.odb`` and
+``6_final.gds``).
+
+The pipe
+--------
+
+Each bit has one launch flop, whose Q and QN drive A and AN of the first
+tsel_pbuf. Y and YN of each stage drive A and AN of the next, and the last
+tsel_pbuf drives D and DN of an ec_cdfrq. The launch flops form one scan
+chain: SI of bit 0 comes from the block input, and Q of each flop feeds SI
+of the next. The netlist ``block/pipe/pipe.v`` is structural, so synthesis
+is skipped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - CK
+     - in
+     - clock of both flop kinds
+   * - PHI
+     - in
+     - power clock of the TSEL stages
+   * - RN
+     - in
+     - clear, low active
+   * - SE, SI
+     - in
+     - scan enable and scan input
+   * - D[3:0]
+     - in
+     - data into the launch flops
+   * - Q[3:0]
+     - out
+     - captured bits
+   * - SO
+     - out
+     - scan output, Q of the last launch flop
+   * - VDD, VSS, PREF, NREF
+     - supply
+     - rails and the TSEL references
+
+Clocks
+------
+
+The SDC (``block/pipe/pipe.sdc``) runs both clocks at 100 MHz, the
+characterised PHI frequency. CK rises at the start of PHI's crest. The TSEL
+Liberty times its latches at PHI's 50% crossings, so the SDC puts PHI's edges
+there too (second review, case S3). The ramp takes T/4, so its rising 50%
+point lies T/8 before CK and its falling one 3T/8 after CK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Period
+     - Rise
+     - Fall
+   * - CK
+     - 10 ns
+     - 0
+     - 5 ns
+   * - PHI
+     - 10 ns
+     - 8.75 ns (7T/8)
+     - 13.75 ns (11T/8)
+
+PHI is an ideal network and is never buffered (first review, case R4). The
+flow builds no clock tree at all for now, because the library has no
+buffer until ec_buf_4 is drawn. CK is therefore one net to its eight flops.
+
+Platform
+--------
+
+``make platform`` assembles ``build/platform`` from the kit's ORFS platform
+and ``block/platform``. From the kit we copy the technology LEF, the RC
+settings, the KLayout technology and layer map and the extraction rules,
+and nothing of it goes into the repository. Our part is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``config.mk``
+     - EcSite, our LEF, Liberty and GDS, and the steps that must insert nothing
+   * - ``make_tracks.tcl``
+     - Metal1 tracks every 0.42 um, Metal2 columns at x = 0.24 + n x 0.48 um
+   * - ``pdn.tcl``
+     - VDD and VSS: Metal1 rails and a Metal3/Metal4 ring
+   * - ``tsel_grid.tcl``, ``tsel_straps.tcl``
+     - the grid of PHI, PREF and NREF
+   * - ``place_rows.tcl``
+     - packed rows and taps, after detailed placement
+   * - ``no_buffers.tcl``, ``no_tree.tcl``
+     - repair_design and CTS left out
+
+The core's lower left corner sits on a multiple of 0.48 um in x and of
+0.42 um in y, so the tracks line up with every site and every row.
+
+Rows and taps
+-------------
+
+Our cells carry no well ties, and there is no filler yet. A gap between two
+cells leaves each one's NWell as an island, which no tap reaches and which
+LVS reads as a floating body. A one-site gap also breaks NW.b (0.62 um).
+We therefore let global and detailed placement run as usual, and then push
+the cells of each row together from the row's left end, in their placed
+order. An ec_tap goes in front of any cell whose far edge would lie more
+than 20 um from the centre of the last tap, and after the last cell if it
+does, so every device is within 20 um of a tie (LU.a, LU.b). A row thus
+holds one unbroken run of cells, as in this row of the block::
+
+    ec_tap  ec_cdfrq  ec_tap  ec_sdfrq_dr  ec_tap  tsel_nbuf
+
+The packed cells are fixed, so later legalisation leaves them alone. Global
+placement pads each cell by one site to spread the rows, and detailed
+placement pads by none, since packing closes every gap anyway.
+
+Supplies and the TSEL grid
+--------------------------
+
+VDD and VSS run on the Metal1 rails of the rows, which pdngen draws over the
+cells' own rails and extends to a ring on Metal3 and Metal4 around the core.
+The ring's Metal4 sides are the block's VDD and VSS pins.
+
+PHI, PREF and NREF are special nets, drawn by our grid script instead of the
+router. In every row each gets a Metal3 strap 0.2 um wide over its Metal2
+track, and a Via2 at every site centre under each TSEL pin joins the strap
+to the pin. Rows are flipped alternately, so the script mirrors the track
+positions in a flipped row (NREF at y = 4.20 um and PREF at y = 0.84 um
+there). The straps end in Metal4 stripes 0.6 um wide, 1.2, 2.4 and 3.6 um
+outside both ends of the rows (PHI innermost), and the left stripes are the
+block's pins. The vias have pads exactly one track wide, so they add no
+Metal2 outside the reserved track. Metal2 blockages along the three tracks
+keep signal wires off them where static cells leave them empty.
+
+We chose the grid over routing PHI as a signal. The abutted Metal2 pins
+already join every TSEL cell in a row, so any route the router picked would
+only add a second, arbitrary path to the same net, and a signal net is
+open to the resizer and to CTS, which would buffer PHI into clusters that
+the abutted pins short together (case R4). As a special net with
+dont_touch set, PHI is left alone by every step after the grid, and its
+straps follow the template exactly.
+
+What the flow leaves out
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Reason
+   * - Clock tree
+     - no clock buffer in the library (CTS stops with RSZ-0110)
+   * - repair_design, repair_timing
+     - no buffer in the library (RSZ-0022); nothing may be inserted
+   * - Filler
+     - no filler cell yet; packed rows need none
+   * - Metrics reports, IR drop
+     - OpenSTA's power analysis stops on our Liberty's passive power
+       tables (STA-0226, unsupported table axes)
+   * - The flow's own DRC and LVS
+     - signoff's routed check runs them
+
+Checks
+------
+
+``signoff run signoff/ecotone.toml --only routed`` checks that the block
+holds every row cell as now drawn and that its GDS passes the kit's KLayout
+DRC and LVS. ``tests/test_block.py`` reads the routed DEF and fails if any
+cell output drives a PHI pin, if a PHI pin lies on a net that the PHI port
+does not feed, or if any net's Metal2 overlaps a reserved track it does not
+own. Its cases in ``tests/cases/block`` take each rule just past its limit
+and feed it unreadable DEF.
+
+On the 8-core development machine, with six cores for the flow, ``make
+block`` takes about 3 minutes.
