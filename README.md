@@ -12,7 +12,7 @@ kit's 1.2 V devices.
 
 On a fresh machine of the project's kind, from the repository's root:
 
-    make          # builds the library into build/ and runs signoff on it
+    make          # builds the library and the routed block into build/, and runs signoff
     make test     # runs the tests, then `signoff run signoff/ecotone.toml`
 
 `make` creates the two Python environments it needs on first use (`.venv`
@@ -22,8 +22,9 @@ Hdl21 and ihp-hdl21). No Debian package beyond the machine's image is used.
 ## Tools
 
 The project needs these tools on the machine: `signoff`, ngspice, Magic,
-Netgen, KLayout with its Python module (`$PYTHON_EXE`), and the ihp-sg13g2
-kit under `$PDK_ROOT`. Every ngspice run uses `PDK=ihp-sg13g2`, which the
+Netgen, KLayout with its Python module (`$PYTHON_EXE`), OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), and the
+ihp-sg13g2 kit under `$PDK_ROOT`. Every ngspice run uses `PDK=ihp-sg13g2`, which the
 Makefile exports, because the machine's default kit is another one.
 
 `signoff` is the project's sign-off. Only a run whose last line reads
@@ -40,7 +41,9 @@ last line reads `SIGNOFF OPEN`, and `make test` prints the list.
 | `lef/`, `verilog/` | committed views; `lef/` is compared with the rebuilt one |
 | `benches/` | ngspice decks of the specification rows |
 | `signoff/` | `ecotone.toml`, the locked `ecotone.limits.toml`, `pending` |
-| `doc/` | template, design review, budget |
+| `block/platform/` | our part of the OpenROAD platform: tracks, grid, row packing |
+| `block/pipe/` | the routed block: structural netlist, SDC, flow configuration |
+| `doc/` | template, design review, budget, routed block |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` |
 
 Schematics are written in Hdl21 with ihp-hdl21 (7.0.0, in `.venv-hdl`). Each
@@ -61,3 +64,9 @@ Cells are drawn from stick diagrams (`cells/CELL/CELL.stick`, described in
 from the rule table and writes `build/gds/CELL.gds`. `python -m ecotone.lef`
 writes the LEF abstracts from the built GDS. After a layout change,
 `make update-views` copies them into `lef/`.
+
+The routed block is built by `make block`, which assembles the platform in
+`build/platform` from the kit's ORFS platform and `block/platform`, then runs
+OpenROAD-flow-scripts with `NUM_CORES` taken from `nproc`. The results are
+copied to `build/block/pipe/` (`6_final.odb`, `.gds`, `.def`, `.v`), and the
+flow's log is `build/block/flow.log`.
