@@ -185,4 +185,5 @@ own. Its cases in ``tests/cases/block`` take each rule just past its limit
 and feed it unreadable DEF.
 
 On the 8-core development machine, with six cores for the flow, ``make
-block`` takes about 3 minutes.
+block`` takes 4 to 5 minutes, most of it in detailed routing. The flow is
+seeded (OR_SEED) and gives the same routed database on every run.

@@ -12,7 +12,9 @@ Times on 2 cores are not measured yet. Scaled by the core count, the
 characterisation alone would take about 16 minutes there.
 
 The block flow's figure comes from ``make block`` alone, on six of the eight
-cores (``taskset -c 2-7``, NUM_CORES=6): 226 s wall and 379 s of CPU time.
+cores (``taskset -c 2-7``, NUM_CORES=6), while other jobs ran on the
+machine: 226 s wall and 379 s of CPU time, and 281 s and 462 s in a second
+run that gave the same routed database.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +42,7 @@ cores (``taskset -c 2-7``, NUM_CORES=6): 226 s wall and 379 s of CPU time.
    * - Block flow
      - 3 min
      - 8 min
-     - 226 s (pipe block, six cores; 143 s of it detailed routing)
+     - 226 to 281 s (pipe block, six cores; most of it detailed routing)
    * - signoff run, faults included
      - 12 min
      - 25 min

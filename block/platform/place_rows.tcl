@@ -5,10 +5,21 @@
 # breaks NW.b). After detailed placement we therefore push the cells of each
 # row together from the row's left end, in their placed order, and put an
 # ec_tap in front of any cell whose far edge would lie more than TAP_REACH_UM
-# from the centre of the last tap (LU.a, LU.b). Then the TSEL pins get their
-# Via2 drops.
+# from the centre of the last tap (LU.a, LU.b), and after the last cell where
+# it does. Then the TSEL pins get their Via2 drops.
 
 source $::env(PLATFORM_DIR)/tsel_grid.tcl
+
+proc add_tap {master row name x} {
+  set block [ord::get_db_block]
+  set tap [odb::dbInst_create $block $master $name]
+  $tap setOrient [$row getOrient]
+  $tap setLocation $x [lindex [$row getOrigin] 1]
+  $tap setPlacementStatus FIRM
+  foreach supply {VDD VSS} {
+    [$tap findITerm $supply] connect [$block findNet $supply]
+  }
+}
 
 proc pack_rows {} {
   set block [ord::get_db_block]
@@ -18,8 +29,6 @@ proc pack_rows {} {
   }
   set reach [tsel_grid::dbu $::env(TAP_REACH_UM)]
   set tap_width [$master getWidth]
-  set vdd [$block findNet VDD]
-  set vss [$block findNet VSS]
 
   # Cells of each row, by their row's bottom edge
   set rows {}
@@ -47,12 +56,7 @@ proc pack_rows {} {
       set inst [lindex $entry 2]
       set width [expr {[[$inst getBBox] xMax] - [[$inst getBBox] xMin]}]
       if { $last_tap == "" || $cursor + $width - $last_tap > $reach } {
-        set tap [odb::dbInst_create $block $master "tap_[incr taps]"]
-        $tap setOrient [$row getOrient]
-        $tap setLocation $cursor $y
-        $tap setPlacementStatus FIRM
-        [$tap findITerm VDD] connect $vdd
-        [$tap findITerm VSS] connect $vss
+        add_tap $master $row "tap_[incr taps]" $cursor
         set last_tap [expr {$cursor + $tap_width / 2}]
         incr cursor $tap_width
       }
@@ -61,12 +65,7 @@ proc pack_rows {} {
       incr cursor $width
     }
     if { $cursor - $last_tap > $reach } {
-      set tap [odb::dbInst_create $block $master "tap_[incr taps]"]
-      $tap setOrient [$row getOrient]
-      $tap setLocation $cursor $y
-      $tap setPlacementStatus FIRM
-      [$tap findITerm VDD] connect $vdd
-      [$tap findITerm VSS] connect $vss
+      add_tap $master $row "tap_[incr taps]" $cursor
       incr cursor $tap_width
     }
     if { $cursor > $end } {
