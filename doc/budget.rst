@@ -59,10 +59,10 @@ the clone. Each step prints its wall, user and system seconds (bash
      - 664 s
      - 1,237
      - 25 min
-   * - Block flow
-     - not built
-     -
-     - not built
+   * - Block flow (``make block``, see below)
+     - 226 s (6 cores)
+     - 379
+     - not measured
      -
      - 8 min
    * - Whole of ``.ci/run``
@@ -71,6 +71,12 @@ the clone. Each step prints its wall, user and system seconds (bash
      - 35 min 14 s
      - 3,861
      - 60 min
+
+The block flow came after both CI runs. Its figure is from ``make block``
+alone on six of the eight cores (``taskset -c 2-7``, NUM_CORES=6) while other
+jobs ran on the machine: 226 s wall and 379 worker-seconds, and 281 s and
+462 worker-seconds in a second run that gave the same routed database.
+Detailed routing is most of it.
 
 On two cores the characterisation and ``signoff run`` scale with the core
 count, while pytest does not (most of its time is one process at a time).
