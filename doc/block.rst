@@ -168,8 +168,11 @@ What the flow leaves out
    * - Filler
      - no filler cell yet; packed rows need none
    * - Metrics reports, IR drop
-     - OpenSTA's power analysis stops on our Liberty's passive power
-       tables (STA-0226, unsupported table axes)
+     - both start OpenSTA's power analysis, which stopped (STA-0226,
+       unsupported table axes) while our Liberty's energy tables had the
+       delay axis name input_net_transition. The Liberty writer now uses
+       input_transition_time, and ``report_power`` reads the routed block
+       (2026-12-20), but the flow has not been run with these steps on.
    * - The flow's own DRC and LVS
      - signoff's routed check runs them
 

@@ -11,7 +11,7 @@ LEAKAGE_UNIT = "1pW"
 VARIABLES = {
     "delay": ("input_net_transition", "total_output_net_capacitance"),
     "constraint": ("related_pin_transition", "constrained_pin_transition"),
-    "energy": ("input_net_transition", "total_output_net_capacitance"),
+    "energy": ("input_transition_time", "total_output_net_capacitance"),
     "passive": ("input_transition_time",),
 }
 

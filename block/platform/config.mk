@@ -52,9 +52,9 @@ export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt
 export RCX_RULES = $(PLATFORM_DIR)/IHP_rcx_patterns.rules
 export PLACE_DENSITY ?= 0.5
 
-# OpenSTA's power analysis stops on the passive power tables of our Liberty
-# (STA-0226, unsupported table axes), and both the metrics reports and the
-# IR drop analysis of the final report start it
+# Metrics reports and IR drop analysis are off. Both start OpenSTA's power
+# analysis, which stopped on our Liberty's energy tables (STA-0226) while their
+# first axis was input_net_transition; the flow has not run with them since.
 export SKIP_REPORT_METRICS = 1
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
