@@ -131,9 +131,11 @@ Cells carry no well ties. ec_tap (three sites) ties the NWell to VDD through an
 N+ tie and the substrate to VSS through a P+ tie under its own pSD. The N+
 tie sits in a hole of the pSD band, and the tie is sized so that the hole
 meets the enclosed-area rule pSD.l (0.25 um2). Rows place
-an ec_tap at least every 20 um, which puts every device well within the 20 um
-of the latch-up rules LU.a (P+Activ in NWell to an NWell tie) and LU.b
-(N+Activ in PWell to a substrate tie).
+an ec_tap so that no point of a cell lies more than 20 um from the centre of a
+tap, which keeps every device within the 20 um of the latch-up rules LU.a
+(P+Activ in NWell to an NWell tie) and LU.b (N+Activ in PWell to a substrate
+tie). Two taps may then stand more than 20 um apart, as they do around an
+ec_sdfrq_dr (21.12 um between centres in the routed pipe block).
 
 The substrate tie sits 0.51 um in from the sides of ec_tap and its pSD
 0.48 um in, and the band around the N+ tie keeps 0.39 um of pSD on each side,
