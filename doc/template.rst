@@ -176,6 +176,17 @@ boundary are added to every cell.
      - the full-width Metal2 pin on that net's reserved track
    * - ``pin NAME m1|m2 X Y``
      - a label; the metal under it becomes the pin
+   * - ``set NAME VALUE``
+     - a named width in um, which later lines take as ``w=NAME``
+
+A named width lets one device be resized on every line that draws it, and
+the schematic generator uses the same name for the same device, so a sweep
+changes both views together. For example, ``set TRIM_P 0.5`` and then
+``diff p 12.72 4.43 13.345 4.43 w=TRIM_P``. A name must be set before it is
+used and set only once, and a name that no line uses is an error. Widths are
+on the 5 nm grid. A width of an odd number of grid steps cannot be centred on
+a grid line, so the odd step goes above a horizontal centreline and to the
+right of a vertical one.
 
 The generator refuses a stick file that breaks the template: a diffusion
 outside its device band or too near the cell edge, a P diffusion that pSD does

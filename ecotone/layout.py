@@ -44,14 +44,18 @@ class Drawing:
 def _stick_box(drawing, wire):
     rules, where = drawing.rules, drawing.where(wire)
     width = wire.width if wire.width is not None else rules[DEFAULT_WIDTH[wire.kind]]
-    half = drawing.dbu(width / 2, where)
-    extend = half if wire.kind in ("m1", "m2") else 0
+    width = drawing.dbu(width, where)
+
+    # A width of an odd number of grid steps puts the odd step above or right of the centreline
+    low = width // 2 // drawing.grid * drawing.grid
+    high = width - low
+    extend = high if wire.kind in ("m1", "m2") else 0
     (x0, y0), (x1, y1) = wire.start, wire.end
     x0, x1 = sorted((drawing.dbu(x0, where), drawing.dbu(x1, where)))
     y0, y1 = sorted((drawing.dbu(y0, where), drawing.dbu(y1, where)))
     if y0 == y1 and x0 != x1:
-        return db.Box(x0 - extend, y0 - half, x1 + extend, y1 + half)
-    return db.Box(x0 - half, y0 - extend, x1 + half, y1 + extend)
+        return db.Box(x0 - extend, y0 - low, x1 + extend, y1 + high)
+    return db.Box(x0 - low, y0 - extend, x1 + high, y1 + extend)
 
 
 def _grown(box, across, along, orientation):

@@ -1,4 +1,5 @@
 """Stick diagrams: the symbolic layout of a cell, one element a line."""
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,6 +8,7 @@ WIRES = {"diff": "Activ", "poly": "GatPoly", "m1": "Metal1", "m2": "Metal2"}
 PIN_LAYERS = {"m1": "Metal1", "m2": "Metal2"}
 ORIENTATIONS = ("h", "v")
 RESERVED_NETS = ("PHI", "PREF", "NREF")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class StickError(Exception):
@@ -62,6 +64,8 @@ class Sticks:
     boxes: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     tracks: list = field(default_factory=list)
+    widths: dict = field(default_factory=dict)
+    uses: dict = field(default_factory=dict)
 
 
 def _number(text, where):
@@ -86,7 +90,16 @@ def _options(words, allowed, where):
     return options
 
 
-def _wire(kind, words, where, line):
+def _width(text, widths, where):
+    """A width in um, or the value of a name given by an earlier set line."""
+    if NAME.fullmatch(text):
+        if text not in widths:
+            raise StickError(f"{where}: width '{text}' is not set on an earlier line")
+        return widths[text]
+    return _number(text, where)
+
+
+def _wire(kind, words, where, line, widths):
     diffusion = None
     if kind == "diff":
         if not words or words[0] not in DIFFUSIONS:
@@ -96,7 +109,7 @@ def _wire(kind, words, where, line):
         raise StickError(f"{where}: {kind} needs x0 y0 x1 y1")
     x0, y0, x1, y1 = (_number(word, where) for word in words[:4])
     options = _options(words[4:], ("w",), where)
-    width = _number(options["w"], where) if "w" in options else None
+    width = _width(options["w"], widths, where) if "w" in options else None
     if width is not None and width <= 0:
         raise StickError(f"{where}: width must be positive")
     if x0 != x1 and y0 != y1:
@@ -140,9 +153,26 @@ def parse(text, path="<sticks>"):
         if sticks.name is None:
             raise StickError(f"{where}: the first element must be 'cell NAME sites N'")
 
+        # Named widths
+        if kind == "set":
+            if len(words) != 2 or not NAME.fullmatch(words[0]):
+                raise StickError(f"{where}: expected 'set NAME VALUE'")
+            if words[0] in sticks.widths:
+                raise StickError(f"{where}: width {words[0]} set twice")
+            value = _number(words[1], where)
+            if value <= 0:
+                raise StickError(f"{where}: width must be positive")
+            sticks.widths[words[0]] = value
+            sticks.uses[words[0]] = []
+            continue
+
         # Elements
         if kind in WIRES:
-            sticks.wires.append(_wire(kind, words, where, number))
+            wire = _wire(kind, words, where, number, sticks.widths)
+            name = dict(word.partition("=")[::2] for word in words if "=" in word).get("w")
+            if name in sticks.uses:
+                sticks.uses[name].append(number)
+            sticks.wires.append(wire)
         elif kind in ("cont", "via1"):
             sticks.cuts.append(_cut(kind, words, where, number))
         elif kind == "psd":
@@ -168,6 +198,10 @@ def parse(text, path="<sticks>"):
 
     if sticks.name is None:
         raise StickError(f"{path}: no 'cell NAME sites N' line")
+    # an unused name would let a sweep change nothing in the layout
+    for name, lines in sticks.uses.items():
+        if not lines:
+            raise StickError(f"{path}: width {name} is set but never used")
     return sticks
 
 

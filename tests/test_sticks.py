@@ -130,3 +130,49 @@ def test_ntie_hole_in_band(tmp_path):
     band = db.Region(drawn.top_cell().begin_shapes_rec(drawn.layer(14, 0)))
     hole = db.Region(db.Box(0, 2520, 1440, 5040)) - band
     assert str(hole.bbox()) == "(390,4200;1050,4680)"
+
+
+def test_named_width(tmp_path):
+    text = "cell case sites 3\nset TRIM 0.74\ndiff n 0.3 1.2 1.1 1.2 w=TRIM\ndiff n 0.3 0.5 1.1 0.5 w=0.3\n"
+    parsed = sticks.parse(text)
+    assert parsed.widths == {"TRIM": 0.74}
+    assert parsed.uses == {"TRIM": [3]}
+    assert parsed.wires[0].width == 0.74
+    drawn = draw_text(text, tmp_path)
+    plain = draw_text(text.replace("w=TRIM", "w=0.74").replace("set TRIM 0.74\n", ""), tmp_path)
+    layer = drawn.layer(1, 0)
+    assert drawn.top_cell().bbox_per_layer(layer) == plain.top_cell().bbox_per_layer(plain.layer(1, 0))
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("diff n 0.3 1.2 1.1 1.2 w=TRIM", "case.stick:3: width 'TRIM' is not set on an earlier line"),
+    ("diff n 0.3 1.2 1.1 1.2 w=TRIM\nset TRIM 0.5", "case.stick:3: width 'TRIM' is not set on an earlier line"),
+    ("set TRIM 0.5\nset TRIM 0.6\ndiff n 0.3 1.2 1.1 1.2 w=TRIM", "case.stick:4: width TRIM set twice"),
+    ("set TRIM", "case.stick:3: expected 'set NAME VALUE'"),
+    ("set 2TRIM 0.5", "case.stick:3: expected 'set NAME VALUE'"),
+    ("set TRIM 0.5x", "case.stick:3: '0.5x' is not a number"),
+    ("set TRIM -0.5\ndiff n 0.3 1.2 1.1 1.2 w=TRIM", "case.stick:3: width must be positive"),
+    ("set TRIM 0.5\ndiff n 0.3 1.2 1.1 1.2 w=0.5", "case.stick: width TRIM is set but never used"),
+])
+def test_named_width_errors(tmp_path, lines, message):
+    with pytest.raises(StickError, match=message):
+        draw_text(f"# case\ncell case sites 3\n{lines}\n", tmp_path)
+
+
+def test_odd_width_steps_up_and_right(tmp_path):
+    # 0.505 um is 101 grid steps: 50 below or left of the centreline, 51 above or right
+    text = "cell case sites 3\ndiff n 0.3 1.2 1.1 1.2 w=0.505\npoly 0.72 1.2 0.72 1.2 w=0.135\n"
+    drawn = draw_text(text, tmp_path)
+    cell = drawn.top_cell()
+    activ = cell.bbox_per_layer(drawn.layer(1, 0))
+    assert (activ.bottom, activ.top) == (950, 1455)
+    poly = cell.bbox_per_layer(drawn.layer(5, 0))
+    assert (poly.left, poly.right) == (655, 790)
+    even = draw_text(text.replace("w=0.505", "w=0.5"), tmp_path)
+    activ = even.top_cell().bbox_per_layer(even.layer(1, 0))
+    assert (activ.bottom, activ.top) == (950, 1450)
+
+
+def test_width_off_grid(tmp_path):
+    with pytest.raises(StickError, match="case.stick:2: 0.503 um is off the 0.005 um grid"):
+        draw_text("cell case sites 3\ndiff n 0.3 1.2 1.1 1.2 w=0.503\n", tmp_path)
