@@ -182,7 +182,7 @@ boundary are added to every cell.
 A named width lets one device be resized on every line that draws it, and
 the schematic generator uses the same name for the same device, so a sweep
 changes both views together. For example, ``set TRIM_P 0.5`` and then
-``diff p 12.72 4.43 13.345 4.43 w=TRIM_P``. A name must be set before it is
+``diff p 12.72 4.43 13.36 4.43 w=TRIM_P``. A name must be set before it is
 used and set only once, and a name that no line uses is an error. Widths are
 on the 5 nm grid. A width of an odd number of grid steps cannot be centred on
 a grid line, so the odd step goes above a horizontal centreline and to the

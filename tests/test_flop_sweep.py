@@ -159,6 +159,14 @@ def test_views_that_disagree_fail(stick, generator, message):
         sweep.resized(stick, generator, "TRIM_P", 0.5, "case")
 
 
+def test_committed_cdfrq_has_one_trim():
+    folder = ROOT / "cells" / "ec_cdfrq"
+    width = sweep.current_width((folder / "ec_cdfrq.stick").read_text(),
+                                (folder / "ec_cdfrq_schematic.py").read_text(), "TRIM_P", "ec_cdfrq")
+    assert width == sweep.on_grid(width)
+
+
+
 # Table
 def test_table_marks_failed_points():
     results = {0.40: at(500, 498), 0.45: {SLOW: None}}

@@ -21,6 +21,7 @@ CROSS_N, CROSS_P = 0.6, 0.3
 SET_N, SET_P = 0.3, 0.45
 DRIVE_N, DRIVE_P = 0.75, 1.0
 KEEP_N, KEEP_P = 0.15, 0.15
+TRIM_P = 0.49
 CLEAR_N = 0.5
 
 
@@ -73,7 +74,7 @@ class ec_cdfrq:
     NU = schematic.nmos(DRIVE_N, L)(d=Q, g=RESET, s=VSS, b=VSS)
     PV = schematic.pmos(DRIVE_P, L)(d=QN, g=RESETN, s=VDD, b=VDD)
     NV = schematic.nmos(DRIVE_N, L)(d=QN, g=SET, s=VSS, b=VSS)
-    PK = schematic.pmos(KEEP_P, L)(d=Q, g=QN, s=VDD, b=VDD)
+    PK = schematic.pmos(TRIM_P, L)(d=Q, g=QN, s=VDD, b=VDD)
     NK = schematic.nmos(KEEP_N, L)(d=Q, g=QN, s=VSS, b=VSS)
     PL = schematic.pmos(KEEP_P, L)(d=QN, g=Q, s=VDD, b=VDD)
     NL = schematic.nmos(KEEP_N, L)(d=QN, g=Q, s=VSS, b=VSS)
