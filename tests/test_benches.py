@@ -71,3 +71,22 @@ def test_cascade_margin_limit(tmp_path, scale, wrong):
     figures = run_deck(BENCHES / "tsel_cascade.sp", CASES / "cascade_delay.spice", 1.2, tmp_path,
                        f".param true_scale={scale}")
     assert figures["wrong_bits"] == wrong
+
+
+# flop_energy study deck
+ENERGY = BENCHES / "study" / "flop_energy.sp"
+
+
+def test_flop_energy_against_hand_calculation(tmp_path):
+    figures = run_deck(ENERGY, CASES / "flops_energy_standin.spice", 1.2, tmp_path)
+    # a clock pin of C takes C V^2 per cycle from its driver; 1 Mohm takes V^2 T / R
+    assert figures["cdfrq_hold_clock_fj"] == pytest.approx(2 * 1.44, rel=0.02)
+    assert figures["dfrbp_hold_clock_fj"] == pytest.approx(3 * 1.44, rel=0.02)
+    assert figures["cdfrq_hold_vdd_fj"] == pytest.approx(1.44 / 1e6 * 10e-9 * 1e15, rel=0.01)
+    assert figures["dfrbp_toggle_vdd_fj"] == pytest.approx(14.4, rel=0.01)
+    assert figures["hold_ratio"] == pytest.approx((2 * 1.44 + 14.4) / (3 * 1.44 + 14.4), rel=0.02)
+
+
+def test_flop_energy_needs_q_to_toggle(tmp_path):
+    figures = run_deck(ENERGY, CASES / "flops_energy_stuck.spice", 1.2, tmp_path)
+    assert not any(name.endswith(("_fj", "_ratio")) for name in figures)
