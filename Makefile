@@ -67,7 +67,7 @@ characterise: build/lib/done
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m ecotone.verilog
 
-update-views: views
+update-views: build/lef/done
 	cp build/lef/*.lef lef/
 
 # Block: the pipe placed and routed by OpenROAD-flow-scripts on a platform
