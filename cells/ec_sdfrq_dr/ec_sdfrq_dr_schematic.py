@@ -12,8 +12,9 @@ PORTS = ["VDD", "VSS", "CK", "D", "SI", "SE", "RN", "Q", "QN"]
 L = 0.13
 
 # Sizes in um
-CLOCKN_N, CLOCKN_P = 0.3, 0.45
-CLOCK_N, CLOCK_P = 0.5, 0.75
+CLOCKN_N, CLOCKN_P = 0.5, 0.75
+CLOCK_N, CLOCK_P = 1.0, 1.5
+CLOCK_TRIM = 0.9
 SELECT_N, SELECT_P = 0.2, 0.3
 MUX_N, MUX_P = 0.6, 0.6
 MASTER_N, MASTER_P = 0.6, 0.9
@@ -23,7 +24,8 @@ MASTER_CLEAR_N, MASTER_CLEAR_P = 0.6, 0.4
 SLAVE_KEEP_N, SLAVE_KEEP_P = 0.15, 0.15
 SLAVE_CLEAR_P = 0.4
 WRITE_N, WRITE_P = 0.6, 0.8
-OUT_N, OUT_P = 0.6, 1.05
+OUT_N = 0.6
+OUT_P = 1.15
 CROSS_N, CROSS_P = 0.15, 0.2
 
 
@@ -46,6 +48,9 @@ class ec_sdfrq_dr:
     P2 = schematic.pmos(CLOCK_P, L)(d=CLOCK, g=CLOCKN, s=VDD, b=VDD)
     N3 = schematic.nmos(SELECT_N, L)(d=SELECTN, g=SE, s=VSS, b=VSS)
     P3 = schematic.pmos(SELECT_P, L)(d=SELECTN, g=SE, s=VDD, b=VDD)
+
+    # Trim: a gate on CLOCK, both ends on VSS, delays the rising output
+    NT = schematic.nmos(CLOCK_TRIM, L)(d=VSS, g=CLOCK, s=VSS, b=VSS)
 
     # Scan mux into the master, open while CK is low
     PM = schematic.pmos(MUX_P, L)(d=MASTERN, g=CLOCK, s=MUXUP, b=VDD)
