@@ -127,7 +127,6 @@ MACRO ec_sdfrq_dr
         RECT 7.400 0.220 7.560 0.660 ;
         RECT 17.955 0.220 18.115 0.660 ;
         RECT 9.970 0.220 10.130 0.710 ;
-        RECT 2.000 0.220 2.160 0.760 ;
         RECT 5.490 0.220 5.650 0.810 ;
         RECT 8.940 0.220 9.100 0.810 ;
         RECT 11.000 0.220 11.160 0.810 ;
@@ -136,6 +135,7 @@ MACRO ec_sdfrq_dr
         RECT 19.070 0.220 19.230 0.810 ;
         RECT 0.000 -0.220 20.160 0.220 ;
         RECT 0.410 0.220 0.570 0.960 ;
+        RECT 2.000 0.220 2.160 1.010 ;
     END
   END VSS
   OBS
@@ -150,7 +150,7 @@ MACRO ec_sdfrq_dr
         RECT 1.490 2.440 1.650 3.635 ;
         RECT 2.520 3.085 2.680 4.415 ;
         RECT 2.495 2.775 2.705 3.085 ;
-        RECT 2.520 0.500 2.680 2.775 ;
+        RECT 2.520 0.750 2.680 2.775 ;
         RECT 3.420 1.140 4.210 1.300 ;
         RECT 3.260 0.400 3.420 4.640 ;
         RECT 3.420 3.420 5.530 3.580 ;

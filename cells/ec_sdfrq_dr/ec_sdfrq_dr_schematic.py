@@ -13,7 +13,8 @@ L = 0.13
 
 # Sizes in um
 CLOCKN_N, CLOCKN_P = 0.5, 0.75
-CLOCK_N, CLOCK_P = 1.0, 1.5
+CLOCK_N = 1.0
+CLOCK_P = 1.5
 CLOCK_TRIM = 0.92
 SELECT_N, SELECT_P = 0.2, 0.3
 MUX_N, MUX_P = 0.6, 0.6
