@@ -239,10 +239,14 @@ own.
        extracted netlist with a trim device whose grid step moves the slow
        figure well under 0.5 ps, and typ is then checked against its own
        bar. Sweeps step 5 nm near the zero.
-     - Pending: sdfrq_dr_spread and cdfrq_spread fail after extraction
-       (``ecotone:spec:sdfrq_dr_spread``, ``ecotone:spec:cdfrq_spread``),
-       and ec_edfsq is not drawn (``ecotone:spec:edfsq_spread``). The
-       sweep tables belong in the cell notes once the flops are resized.
+     - sdfrq_dr_spread and cdfrq_spread pass at both corners after
+       extraction (``signoff run``, 2026-12-20). ec_sdfrq_dr is trimmed by a
+       gate on CLOCK (NT, 0.955 um, 0.03 ps at slow per 5 nm step) and
+       reads 0.32 and 0.02 ps of spread at typ and slow. ec_cdfrq is trimmed
+       by its Q keeper PK (0.49 um, 0.16 ps per step) and reads 2.85 and
+       0.04 ps. The sweep tables from ``benches/study/flop_sweep.py`` are in
+       the cell notes. Pending: ec_edfsq is not drawn
+       (``ecotone:spec:edfsq_spread``).
    * - T2
      - high
      - An enable gated by one input serves the buffers only. In tsel_pao21
