@@ -16,10 +16,10 @@ module ec_cdfrq (Q, CK, D, DN, RN);
   assign Q = state;
 
   specify
-    (posedge CK => (Q : D)) = (0.4175, 0.4117);
-    (negedge RN => (Q : 1'b0)) = 0.4275;
-    $setuphold(posedge CK, D, -0.1367, 0.3203);
-    $setuphold(posedge CK, DN, -0.1367, 0.3203);
+    (posedge CK => (Q : D)) = (0.4151, 0.4138);
+    (negedge RN => (Q : 1'b0)) = 0.4598;
+    $setuphold(posedge CK, D, -0.1367, 0.2969);
+    $setuphold(posedge CK, DN, -0.1367, 0.2969);
     $recrem(posedge RN, posedge CK, 0.1094, -0.08984);
   endspecify
 endmodule

@@ -17,14 +17,14 @@ module ec_sdfrq_dr (Q, QN, CK, D, SI, SE, RN);
   assign QN = !state;
 
   specify
-    (posedge CK => (Q : D)) = (0.4645, 0.4396);
-    (negedge RN => (Q : 1'b0)) = 0.3463;
-    (posedge CK => (QN : D)) = (0.4608, 0.4329);
-    (negedge RN => (QN : 1'b1)) = 0.4523;
-    $setuphold(posedge CK, D, 0.1211, -0.02246);
-    $setuphold(posedge CK, SI, 0.1211, -0.02246);
-    $setuphold(posedge CK, SE, 0.1797, -0.01807);
-    $recrem(posedge RN, posedge CK, 0.04785, -0.02832);
+    (posedge CK => (Q : D)) = (0.3845, 0.3811);
+    (negedge RN => (Q : 1'b0)) = 0.3461;
+    (posedge CK => (QN : D)) = (0.3822, 0.3808);
+    (negedge RN => (QN : 1'b1)) = 0.4318;
+    $setuphold(posedge CK, D, 0.1914, -0.06641);
+    $setuphold(posedge CK, SI, 0.1914, -0.06641);
+    $setuphold(posedge CK, SE, 0.25, -0.06055);
+    $recrem(posedge RN, posedge CK, 0.09766, -0.04004);
   endspecify
 endmodule
 `endcelldefine
