@@ -9,16 +9,16 @@ cores and on eight.
 Runs
 ----
 
-Both runs are ``bash .ci/run`` on a clean clone of main at commit f03ab7a
-(2026-12-20), with an empty HOME and CI=true, and with ``../shared`` beside
-the clone. Each step prints its wall, user and system seconds (bash
-``time``), and the characteriser prints its run count and worker-seconds.
+The current figures come from two runs of ``bash .ci/run`` on a clean clone
+of main at commit da1bded (2026-12-20), with an empty HOME and CI=true, and
+with ``../shared`` beside the clone. Each step prints its wall, user and
+system seconds (bash ``time``), and the characteriser prints its run count
+and worker-seconds.
 
 * 8-core run: all eight cores of the development machine, nothing else
-  running. Whole run 14 min 47 s.
-* 2-core run: the same command under ``taskset -c 0,1``. Other jobs ran on
-  the remaining six cores meanwhile, so memory and cache were shared and the
-  figures are a little pessimistic. Whole run 35 min 14 s.
+  running. Whole run 16 min 28 s.
+* 2-core run: the same command under ``taskset -c 0,1``, with the other six
+  cores idle. Whole run 35 min 52 s.
 
 .. list-table::
    :header-rows: 1
@@ -30,66 +30,67 @@ the clone. Each step prints its wall, user and system seconds (bash
      - 2 cores, worker-s
      - Target, 2 cores
    * - Install (venvs)
-     - 53 s
-     - 53
-     - 69 s
-     - 66
+     - 68 s
+     - 67
+     - 63 s
+     - 62
      - 4 min
    * - Layout and LEF (five cells)
      - 13 s
      - 17
-     - 13 s
+     - 14 s
      - 14
      - 2 min
-   * - Extraction and characterisation (209 ngspice runs, four cells)
-     - 323 s
-     - 2,093
-     - 1,175 s
-     - 2,306
+   * - Extraction and characterisation (202 ngspice runs, four cells)
+     - 282 s
+     - 1,904
+     - 1,036 s
+     - 2,040
      - 15 min
-   * - Tests (pytest, 367 tests)
-     - 191 s
-     - 266
-     - 192 s
-     - 238
+   * - Block flow (``make block``, the pipe block)
+     - 159 s
+     - 519
+     - 310 s
+     - 529
+     - 8 min
+   * - Tests (pytest, 441 tests)
+     - 173 s
+     - 246
+     - 184 s
+     - 229
      - 4 min
    * - ``signoff run``, six faults included
-     - 307 s
-     - 1,198
-     - 664 s
-     - 1,237
+     - 293 s
+     - 1,234
+     - 545 s
+     - 1,065
      - 25 min
-   * - Block flow (``make block``, see below)
-     - 226 s (6 cores)
-     - 379
-     - not measured
-     -
-     - 8 min
    * - Whole of ``.ci/run``
-     - 14 min 47 s
-     - 3,628
-     - 35 min 14 s
-     - 3,861
+     - 16 min 28 s
+     - 3,986
+     - 35 min 52 s
+     - 3,939
      - 60 min
 
-The block flow came after both CI runs. Its figure is from ``make block``
-alone on six of the eight cores (``taskset -c 2-7``, NUM_CORES=6) while other
-jobs ran on the machine: 226 s wall and 379 worker-seconds, and 281 s and
-462 worker-seconds in a second run that gave the same routed database.
-Detailed routing is most of it.
-
 On two cores the characterisation and ``signoff run`` scale with the core
-count, while pytest does not (most of its time is one process at a time).
-In ``signoff run`` on two cores the longest checks were arcs (533 s), spec
-(360 s) and logic (244 s). The faults check, six patched copies, took 107 s
-on eight cores and 129 s on two.
+count, while pytest and the block flow do not (most of their time is one
+process at a time). In ``signoff run`` on two cores the longest checks were
+arcs (460 s), spec (316 s) and logic (244 s), and the faults check, six
+patched copies, took 84 s.
+
+An earlier pair of runs, on commit f03ab7a before the block flow and the
+redrawn flops, took 14 min 47 s on eight cores and 35 min 14 s on two (with
+other jobs on the remaining six cores). The block flow alone on two cores
+(``taskset -c 0,1 make block NUM_CORES=2`` in a separate tree, 2026-12-20)
+took 226 s wall and 352 worker-seconds.
 
 Characterisation
 ----------------
 
 The characteriser prints worker-seconds by cell and kind of deck. The table
-is from a run of ``python -m ecotone.characterise`` on 8 cores
-(2026-12-20, 209 runs, 2,209 worker-seconds in all), both corners.
+is from ``make layout characterise`` on six cores (``taskset -c 2-7``,
+2026-12-20, 202 runs, 1,803 worker-seconds in all) on the drawings of
+commit da1bded, both corners.
 
 .. list-table::
    :header-rows: 1
@@ -98,36 +99,38 @@ is from a run of ``python -m ecotone.characterise`` on 8 cores
      - Worker-s
      - Largest part
    * - ec_sdfrq_dr
-     - 1,458
-     - constraint searches 776 (98 decks), clock arcs 428
+     - 1,111
+     - constraint searches 616 (91 decks), clock arcs 315
    * - ec_cdfrq
-     - 243
-     - constraint searches 111
+     - 219
+     - constraint searches 99
    * - tsel_pbuf
-     - 253
-     - setup and hold searches 193
+     - 241
+     - setup and hold searches 188
    * - tsel_nbuf
-     - 253
-     - setup and hold searches 193
+     - 234
+     - setup and hold searches 174
 
 Constraint searches now stop at the resolution the arcs check needs. It tests
 each constraint at its value and 30% short of it, so a flip-flop search stops
 once its bracket is within a tenth of the passing offset, or within 1.5 ps
 near zero, and the latch searches of the TSEL cells run two rounds over
 narrower ranges (a 52 ps bracket, against constraints of 0.65 ns and more).
-Before the cut the same cells took 242 runs and 2,766 worker-seconds, so the
-cut saved 20%. The searches of ec_sdfrq_dr are still the largest single
-item, because its three data inputs each decide the next state in two side
-states.
+Before the cut the earlier drawings took 242 runs and 2,766 worker-seconds,
+and 209 runs and 2,209 worker-seconds after it, so the cut saved 20%. The
+searches of ec_sdfrq_dr are still the largest single item, because its three
+data inputs each decide the next state in two side states.
 
 Run budgets for the cells still to come
 ---------------------------------------
 
-The block flow takes its 8 minutes of the 2-core hour, which leaves about
-17 minutes, or 2,000 worker-seconds, for every cell still to come. A cell
-costs its characterisation and about half as much again in ``signoff run``
-(logic and arcs simulate it again), so the characterisation budgets below add
-up to 1,360 worker-seconds at both corners.
+The 2-core run leaves about 24 minutes of the hour, or 2,900
+worker-seconds, for every cell still to come and for the larger cla4 block
+and its vector runs. A cell costs its characterisation and about half as
+much again in ``signoff run`` (logic and arcs simulate it again). The
+characterisation budgets below add up to 1,360 worker-seconds at both
+corners, about 2,000 with their sign-off share, and the rest is kept for
+the cla4 block.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +141,7 @@ up to 1,360 worker-seconds at both corners.
    * - ec_edfsq
      - 550
      - D and DE decide the next state, and SN adds recovery and removal;
-       scaled from ec_sdfrq_dr, whose 26 searches per corner cost 776, its
+       scaled from ec_sdfrq_dr, whose 26 searches per corner cost 616, its
        14 searches and fewer side states must fit
    * - tsel_pao21
      - 400

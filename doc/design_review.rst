@@ -271,8 +271,9 @@ own.
        resolution the arcs check needs, and CI timed on 2 cores before
        ec_edfsq is drawn.
      - ``doc/budget.rst``, from ``bash .ci/run`` on a clean clone under
-       ``taskset -c 0,1`` (35 min 14 s) and on all 8 cores (14 min 47 s),
-       2026-12-20, with a run budget for every cell still to come. The
+       ``taskset -c 0,1`` (35 min 52 s with the block flow, commit da1bded)
+       and on all 8 cores (16 min 28 s), 2026-12-20, with a run budget for
+       every cell still to come. The
        searches now stop at a tenth of their value, which cut the
        characterisation from 2,766 to 2,209 worker-seconds.
    * - T4
