@@ -90,6 +90,7 @@ class Flop:
     next_state: str
     clocked_on: str
     clear: str = None
+    preset: str = None
 
 
 @dataclass
@@ -211,6 +212,8 @@ def cell_text(cell, indent=2):
                   f'{pad}    clocked_on : "{ff.clocked_on}";']
         if ff.clear:
             lines.append(f'{pad}    clear : "{ff.clear}";')
+        if ff.preset:
+            lines.append(f'{pad}    preset : "{ff.preset}";')
         lines.append(f"{pad}  }}")
     for pin in cell.pins:
         lines += _pin(pin, indent + 2)

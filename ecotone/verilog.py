@@ -1,5 +1,6 @@
 """Verilog models of the latch and flip-flop cells, with specify delays from the typical Liberty."""
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -146,17 +147,22 @@ def flop_model(cell):
     flop = flops[0]
     state, _ = [word.strip() for word in flop["name"].split(",")]
     clock = flop["attrs"]["clocked_on"]
-    clear = flop["attrs"].get("clear", "")
-    if not clear.startswith("!"):
-        raise VerilogError(f"{name}: the model takes an active-low clear, not '{clear}'")
-    clear_pin = clear[1:]
-    next_state = flop["attrs"]["next_state"]
+    actions = [kind for kind in ("clear", "preset") if kind in flop["attrs"]]
+    if len(actions) != 1:
+        raise VerilogError(f"{name}: the model takes one active-low clear or preset, not {actions or 'none'}")
+    action, = actions
+    force = flop["attrs"][action]
+    if not force.startswith("!"):
+        raise VerilogError(f"{name}: the model takes an active-low {action}, not '{force}'")
+    force_pin = force[1:]
+    forced = 1 if action == "preset" else 0
+    next_state = re.sub(rf"\b{re.escape(state)}\b", "state", flop["attrs"]["next_state"])
     pins = {pin["name"]: pin for pin in lib.groups(cell, "pin")}
     outputs = [pin for pin in pins.values() if pin["attrs"].get("direction") == "output"]
     inputs = [pin["name"] for pin in pins.values() if pin["attrs"].get("direction") == "input"]
-    if clock not in pins or clear_pin not in pins:
-        raise VerilogError(f"{name}: the clock {clock} or the clear {clear_pin} is not an input")
-    data_pins = [pin for pin in inputs if pin not in (clock, clear_pin)]
+    if clock not in pins or force_pin not in pins:
+        raise VerilogError(f"{name}: the clock {clock} or the {action} {force_pin} is not an input")
+    data_pins = [pin for pin in inputs if pin not in (clock, force_pin)]
 
     paths = []
     for output in outputs:
@@ -165,32 +171,34 @@ def flop_model(cell):
         rise, fall = (nominal(timing, table, where) for table in ("cell_rise", "cell_fall"))
         paths.append(f"    (posedge {clock} => ({output['name']} : {data_pins[0]})) = ({rise:.4g}, {fall:.4g});")
         positive = output["attrs"].get("function") == state
-        timing = _single(output, clear_pin, "clear", name)
-        table = "cell_fall" if positive else "cell_rise"
-        delay = nominal(timing, table, f"{name} {clear_pin} to {output['name']}")
-        paths.append(f"    (negedge {clear_pin} => ({output['name']} : 1'b{0 if positive else 1})) = {delay:.4g};")
+        level = forced if positive else 1 - forced
+        timing = _single(output, force_pin, action, name)
+        table = "cell_rise" if level else "cell_fall"
+        delay = nominal(timing, table, f"{name} {force_pin} to {output['name']}")
+        paths.append(f"    (negedge {force_pin} => ({output['name']} : 1'b{level})) = {delay:.4g};")
     checks = []
     for pin in data_pins:
         setup, hold = (_limit(pins[pin], clock, kind, name) for kind in ("setup", "hold"))
         checks.append(f"    $setuphold(posedge {clock}, {pin}, {setup:.4g}, {hold:.4g});")
-    recovery, removal = (_limit(pins[clear_pin], clock, kind, name) for kind in ("recovery", "removal"))
-    checks.append(f"    $recrem(posedge {clear_pin}, posedge {clock}, {recovery:.4g}, {removal:.4g});")
+    recovery, removal = (_limit(pins[force_pin], clock, kind, name) for kind in ("recovery", "removal"))
+    checks.append(f"    $recrem(posedge {force_pin}, posedge {clock}, {recovery:.4g}, {removal:.4g});")
 
     output_names = [output["name"] for output in outputs]
     assigns = [f"  assign {output['name']} = {'' if output['attrs'].get('function') == state else '!'}state;"
                for output in outputs]
+    verb = "set" if forced else "cleared"
     lines = [
-        f"// {name}: a flip-flop on the rising edge of {clock}, cleared while {clear_pin} is low",
+        f"// {name}: a flip-flop on the rising edge of {clock}, {verb} while {force_pin} is low",
         "`timescale 1ns/10ps",
         "`celldefine",
-        f"module {name} ({', '.join(output_names + [clock] + data_pins + [clear_pin])});",
+        f"module {name} ({', '.join(output_names + [clock] + data_pins + [force_pin])});",
         f"  output {', '.join(output_names)};",
-        f"  input {', '.join([clock] + data_pins + [clear_pin])};",
+        f"  input {', '.join([clock] + data_pins + [force_pin])};",
         "  reg state;",
         "",
-        f"  always @(posedge {clock} or negedge {clear_pin})",
-        f"    if (!{clear_pin})",
-        "      state <= 1'b0;",
+        f"  always @(posedge {clock} or negedge {force_pin})",
+        f"    if (!{force_pin})",
+        f"      state <= 1'b{forced};",
         "    else",
         f"      state <= {next_state};",
     ]

@@ -18,6 +18,10 @@ def sense_cell():
     return flop.flop_cell("ec_cdfrq", SETTINGS, TYPICAL, 50.0, "ec_cdfrq.spice")
 
 
+def enable_cell():
+    return flop.flop_cell("ec_edfsq", SETTINGS, TYPICAL, 60.0, "ec_edfsq.spice")
+
+
 # Cells from the configuration
 
 def test_cells_from_the_configuration():
@@ -26,7 +30,7 @@ def test_cells_from_the_configuration():
     assert cell.free == ["D"]
     assert cell.levels["DN"] == pytest.approx((0.0, 1.05))
     assert cell.levels["CK"] == pytest.approx((0.0, 1.2))
-    assert run.library_cells(SETTINGS) == ["ec_sdfrq_dr", "ec_cdfrq"]
+    assert run.library_cells(SETTINGS) == ["ec_sdfrq_dr", "ec_cdfrq", "ec_edfsq"]
 
 
 def test_cell_with_no_ports_fails():
@@ -69,6 +73,63 @@ def test_searches_take_each_deciding_side_state():
     clear = [search for search in searches if search.pin == "RN"]
     assert sorted(search.kind for search in clear) == ["recovery", "removal"]
     assert all(scan_cell().next_state(search.state) for search in clear)
+
+
+def test_next_state_of_the_enable():
+    cell = enable_cell()
+    assert cell.free == ["D", "DE"]
+    assert cell.next_state({"D": True, "DE": True})
+    assert not cell.next_state({"D": True, "DE": False}, False)
+    assert cell.next_state({"D": False, "DE": False}, True)
+    with pytest.raises(MeasureError, match="needs the stored level"):
+        cell.next_state({"D": True, "DE": False})
+    assert cell.next_state_text() == "(DE & D) | (!DE & IQ)"
+
+
+def test_enable_searches_take_the_stored_level_where_it_decides():
+    searches = flop.searches(enable_cell())
+    data = {flop.label(search.side) for search in searches if search.pin == "D"}
+    # D decides only while DE is 1, whatever is stored
+    assert data == {"DE"}
+    enable = {flop.label(search.side) for search in searches if search.pin == "DE"}
+    # DE decides only where D differs from the stored level
+    assert enable == {"!D&IQ", "D&!IQ"}
+    assert len([search for search in searches if search.pin == "DE"]) == 8
+    # The set holds Q at 1, so recovery and removal store a 0 from D
+    forced = [search for search in searches if search.pin == "SN"]
+    assert sorted(search.kind for search in forced) == ["recovery", "removal"]
+    assert all(search.state == {"D": False, "DE": True} for search in forced)
+
+
+def test_enable_constraint_runs_store_what_the_winning_edge_decides():
+    cell = enable_cell()
+    search = next(search for search in flop.searches(cell)
+                  if search.pin == "DE" and search.kind == "hold" and search.rising and search.stored)
+    # DE rises after the edge: the flop keeps its stored 1 although D is 0
+    run_ = flop.constraint_run(cell, search, 0.1e-9, "test", 0)
+    assert (run_.facts["expect"], run_.facts["prior"]) == (True, True)
+    recovery = next(search for search in flop.searches(cell) if search.kind == "recovery")
+    run_ = flop.constraint_run(cell, recovery, 0.1e-9, "test", 0)
+    assert (run_.facts["expect"], run_.facts["prior"]) == (False, True)
+    removal = next(search for search in flop.searches(cell) if search.kind == "removal")
+    run_ = flop.constraint_run(cell, removal, 0.1e-9, "test", 0)
+    assert (run_.facts["expect"], run_.facts["prior"]) == (True, True)
+
+
+def test_loading_pulse_has_the_enable_high():
+    cell = enable_cell()
+    start, events = flop._stimulus(cell, {"D": True, "DE": False}, False)
+    assert start["DE"] and not start["D"]
+    assert (flop.CHANGE, flop.FAST, "DE", False) in events
+
+
+def test_set_arcs_rise_and_leakage_holds_a_1_under_the_set():
+    cell = enable_cell()
+    runs = flop.force_arc_runs(cell, TYPICAL, "test")
+    assert runs and all(run_.facts["rising"] and run_.facts["source"] == "SN" for run_ in runs)
+    assert all(".preset." in run_.name for run_ in runs)
+    held = [state for state in flop.leakage_states(cell) if state[3]]
+    assert held == [("!CK&!D&!DE&!SN", False, True, True)]
 
 
 def test_passive_states_split_by_when():
@@ -250,7 +311,7 @@ def _constraints(cell):
 
 def _energies(cell):
     energies = {}
-    for pin in (cell.clock, cell.clear, *cell.free):
+    for pin in (cell.clock, cell.force, *cell.free):
         for when in [None] + [when for when, _, _ in flop.passive_states(cell, pin)[1:]]:
             energies[(pin, when)] = {0: {True: 1e-15, False: 3e-15}}
     return energies
@@ -264,8 +325,8 @@ def liberty_cell(cell):
 
 
 def parsed():
-    text = lib.library_text("flops_typ_1p20V_25C", TYPICAL, [liberty_cell(scan_cell()), liberty_cell(sense_cell())],
-                            "test")
+    cells = [liberty_cell(scan_cell()), liberty_cell(sense_cell()), liberty_cell(enable_cell())]
+    text = lib.library_text("flops_typ_1p20V_25C", TYPICAL, cells, "test")
     return {cell["name"]: cell for cell in lib.groups(lib.parse(text), "cell")}
 
 
@@ -322,4 +383,41 @@ def test_flop_verilog_model_without_a_clear_arc_fails():
     q = _pins(cell)["Q"]
     q["groups"] = [group for group in q["groups"] if group["attrs"].get("timing_type") != "clear"]
     with pytest.raises(verilog.VerilogError, match="no single clear arc from RN to Q"):
+        verilog.flop_model(cell)
+
+
+def test_preset_groups_and_arcs():
+    cell = parsed()["ec_edfsq"]
+    ff, = lib.groups(cell, "ff")
+    assert ff["attrs"] == {"next_state": "(DE & D) | (!DE & IQ)", "clocked_on": "CK", "preset": "!SN"}
+    timings = {(timing["attrs"]["related_pin"], timing["attrs"]["timing_type"]): timing
+               for timing in lib.groups(_pins(cell)["Q"], "timing")}
+    assert set(timings) == {("CK", "rising_edge"), ("SN", "preset")}
+    assert [group["type"] for group in timings[("SN", "preset")]["groups"]] == ["cell_rise", "rise_transition"]
+    assert timings[("SN", "preset")]["attrs"]["timing_sense"] == "negative_unate"
+
+
+def test_preset_verilog_model():
+    text = verilog.flop_model(parsed()["ec_edfsq"])
+    assert "// ec_edfsq: a flip-flop on the rising edge of CK, set while SN is low" in text
+    assert "      state <= 1'b1;" in text
+    assert "      state <= (DE & D) | (!DE & state);" in text
+    assert "    (negedge SN => (Q : 1'b1)) = 0.212;" in text
+    assert "    $setuphold(posedge CK, DE, 0.17, -0.08);" in text
+    assert "    $recrem(posedge SN, posedge CK, 0.08, -0.06);" in text
+
+
+def test_flop_verilog_model_with_clear_and_preset_fails():
+    cell = parsed()["ec_edfsq"]
+    ff, = lib.groups(cell, "ff")
+    ff["attrs"]["clear"] = "!SN"
+    with pytest.raises(verilog.VerilogError, match="one active-low clear or preset"):
+        verilog.flop_model(cell)
+
+
+def test_flop_verilog_model_with_an_active_high_preset_fails():
+    cell = parsed()["ec_edfsq"]
+    ff, = lib.groups(cell, "ff")
+    ff["attrs"]["preset"] = "SN"
+    with pytest.raises(verilog.VerilogError, match="an active-low preset, not 'SN'"):
         verilog.flop_model(cell)

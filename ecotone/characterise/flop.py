@@ -1,4 +1,4 @@
-"""Rising-edge flip-flops with an active-low clear: decks, measurements and Liberty groups."""
+"""Rising-edge flip-flops with an active-low clear or set: decks, measurements and Liberty groups."""
 import itertools
 from dataclasses import dataclass, field
 
@@ -19,7 +19,7 @@ CONSTRAINT_CLOCK_SLEWS = [0.1]
 CONSTRAINT_DATA_SLEWS = [0.1]
 PASSIVE_SLEWS = [0.1]
 
-# Stimulus: the clear is released, one clock pulse loads the prior state, then the inputs take their places
+# Stimulus: the clear or set is released, one clock pulse loads the prior state, then the inputs take their places
 FAST = 50e-12
 RELEASE = 0.3e-9
 LOAD = 1.0e-9
@@ -68,7 +68,14 @@ class FlopCell:
     select: str = None
     complements: dict = field(default_factory=dict)
     clock: str = "CK"
-    clear: str = "RN"
+    force: str = "RN"
+    forced: bool = False
+    enable: str = None
+
+    @property
+    def force_kind(self):
+        """The Liberty name of the asynchronous pin's action."""
+        return "preset" if self.forced else "clear"
 
     @property
     def bias(self):
@@ -81,9 +88,14 @@ class FlopCell:
     @property
     def free(self):
         """The inputs that the next state reads, less the complements that follow their partners."""
-        return [pin for pin in (*self.data, self.select) if pin]
+        return [pin for pin in (*self.data, self.select, self.enable) if pin]
 
-    def next_state(self, state):
+    def next_state(self, state, stored=None):
+        """The level stored at the next edge; a flop with an enable needs the stored level as well."""
+        if self.enable and not state[self.enable]:
+            if stored is None:
+                raise MeasureError(f"{self.name}: the next state with {self.enable} low needs the stored level")
+            return stored
         if self.select and state[self.select]:
             return state[self.data[1]]
         return state[self.data[0]]
@@ -91,6 +103,8 @@ class FlopCell:
     def next_state_text(self):
         if self.select:
             return f"({self.select} & {self.data[1]}) | (!{self.select} & {self.data[0]})"
+        if self.enable:
+            return f"({self.enable} & {self.data[0]}) | (!{self.enable} & IQ)"
         complements = [f"!{pin}" for pin, partner in self.complements.items() if partner == self.data[0]]
         return " & ".join([self.data[0], *complements])
 
@@ -104,6 +118,7 @@ class FlopCell:
 FLOPS = {
     "ec_sdfrq_dr": {"data": ("D", "SI"), "select": "SE", "outputs": ("Q", "QN")},
     "ec_cdfrq": {"data": ("D",), "complements": {"DN": "D"}, "outputs": ("Q",)},
+    "ec_edfsq": {"data": ("D",), "enable": "DE", "outputs": ("Q",), "force": "SN", "forced": True},
 }
 
 
@@ -115,7 +130,8 @@ def flop_cell(name, settings, corner, area, netlist):
     inputs = [port for port in ports if port not in ("VDD", "VSS", *shape["outputs"])]
     levels = {pin: settings.level(name, pin, corner) for pin in inputs}
     return FlopCell(name, ports, area, netlist, levels, corner.vdd, shape["data"], shape["outputs"],
-                    shape.get("select"), dict(shape.get("complements", {})))
+                    shape.get("select"), dict(shape.get("complements", {})), force=shape.get("force", "RN"),
+                    forced=shape.get("forced", False), enable=shape.get("enable"))
 
 
 def states(cell, fixed=None):
@@ -126,15 +142,28 @@ def states(cell, fixed=None):
 
 
 def stored_states(cell):
-    """For each next state, the one side state with every data pin at it and the select low: a clear or a
-    release acts on the master's level, which the path through the mux does not change."""
+    """For each next state, the one side state with every data pin at it, the select low and the enable high: a
+    clear, a set or a release acts on the master's level, which the path through the mux does not change."""
     found = []
     for level in (False, True):
         state = {pin: level for pin in cell.data}
         if cell.select:
             state[cell.select] = False
+        if cell.enable:
+            state[cell.enable] = True
         found.append(state)
     return found
+
+
+def deciding_levels(cell, state, flipped):
+    """The stored levels under which two side states store different next states: [None] where the stored
+    level does not matter, [] where they never differ."""
+    if not cell.enable:
+        return [None] if cell.next_state(state) != cell.next_state(flipped) else []
+    outcomes = {stored: (cell.next_state(state, stored), cell.next_state(flipped, stored)) for stored in (False, True)}
+    if outcomes[False] == outcomes[True]:
+        return [None] if outcomes[False][0] != outcomes[False][1] else []
+    return [stored for stored, (before, after) in outcomes.items() if before != after]
 
 
 def label(state):
@@ -172,19 +201,22 @@ def waves(cell, start, events):
 
 
 def _prior_start(cell, state, prior):
-    """Data pins at `prior`, the select as in `state`, so that the loading pulse stores `prior`."""
+    """Data pins at `prior`, the select as in `state` and the enable high, so that the loading pulse stores
+    `prior`."""
     start = {pin: prior for pin in cell.data}
     if cell.select:
         start[cell.select] = state[cell.select]
+    if cell.enable:
+        start[cell.enable] = True
     return start
 
 
-def _stimulus(cell, state, prior, clock_high=False, clear_held=False):
+def _stimulus(cell, state, prior, clock_high=False, force_held=False):
     start = _prior_start(cell, state, prior)
-    start.update({cell.clock: False, cell.clear: False})
+    start.update({cell.clock: False, cell.force: False})
     events = [(LOAD, FAST, cell.clock, True)]
-    if not clear_held:
-        events.append((RELEASE, FAST, cell.clear, True))
+    if not force_held:
+        events.append((RELEASE, FAST, cell.force, True))
     if not clock_high:
         events.append((UNLOAD, FAST, cell.clock, False))
     events += [(CHANGE, FAST, pin, level) for pin, level in state.items()]
@@ -199,7 +231,7 @@ def clock_arc_runs(cell, corner, prefix):
         for load_index, load in enumerate(LOADS):
             for target in (True, False):
                 for state in states(cell):
-                    if cell.next_state(state) != target:
+                    if cell.next_state(state, not target) != target:
                         continue
                     start, events = _stimulus(cell, state, not target)
                     events.append((EDGE + ramp / 2, ramp, cell.clock, True))
@@ -215,24 +247,25 @@ def clock_arc_runs(cell, corner, prefix):
     return runs
 
 
-def clear_arc_runs(cell, corner, prefix):
-    """The clear's falling edge on a stored 1, with the clock low or high and either next state."""
+def force_arc_runs(cell, corner, prefix):
+    """The clear's or set's falling edge on the other stored level, with the clock low or high and either next
+    state."""
     runs = []
     for slew_index, slew in enumerate(CLEAR_SLEWS):
         ramp = slew * 1e-9 * RAMP
         for load_index, load in enumerate(LOADS):
             for clock_high in (False, True):
                 for state in stored_states(cell):
-                    start, events = _stimulus(cell, state, True, clock_high)
-                    events.append((EDGE + ramp / 2, ramp, cell.clear, False))
+                    start, events = _stimulus(cell, state, not cell.forced, clock_high)
+                    events.append((EDGE + ramp / 2, ramp, cell.force, False))
                     sources = waves(cell, start, events)
                     side = tag({cell.clock: clock_high, **state})
                     for output in cell.outputs:
-                        output_rising = output != cell.outputs[0]
-                        name = f"{prefix}.clear.{slew_index}.{load_index}.{output}.{side}"
+                        output_rising = (output == cell.outputs[0]) == cell.forced
+                        name = f"{prefix}.{cell.force_kind}.{slew_index}.{load_index}.{output}.{side}"
                         runs.append(Run(name, sources, {output: load * 1e-12}, EDGE + ramp + WINDOW,
                                         {"slew": slew_index, "load": load_index, "rising": output_rising,
-                                         "output": output, "state": side, "source": cell.clear,
+                                         "output": output, "state": side, "source": cell.force,
                                          "source_rising": False, "start": EDGE}))
     return runs
 
@@ -247,6 +280,7 @@ class Search:
     rising: bool
     state: dict
     point: tuple
+    stored: bool = None
     failing: float = SEARCH_RANGE[0]
     passing: float = SEARCH_RANGE[1]
     nominal: float = None
@@ -255,8 +289,13 @@ class Search:
     def key(self):
         return self.kind, self.pin, self.rising, self.point
 
+    @property
+    def side(self):
+        """The side state, with the stored level where it decides."""
+        return self.state if self.stored is None else {**self.state, "IQ": self.stored}
+
     def name(self):
-        return f"{self.kind}.{self.pin}.{'rise' if self.rising else 'fall'}.{self.point[0]}.{self.point[1]}.{tag(self.state)}"
+        return f"{self.kind}.{self.pin}.{'rise' if self.rising else 'fall'}.{self.point[0]}.{self.point[1]}.{tag(self.side)}"
 
     @property
     def done(self):
@@ -290,22 +329,21 @@ class Search:
 
 
 def searches(cell):
-    """Setup and hold of every free input where it decides the next state, in each such side state; recovery
-    and removal of the clear where a 1 is to be stored."""
+    """Setup and hold of every free input where it decides the next state, in each such side state and stored
+    level; recovery and removal of the clear or set where the other level is to be stored."""
     found = []
     points = [(i, j) for i in range(len(CONSTRAINT_CLOCK_SLEWS)) for j in range(len(CONSTRAINT_DATA_SLEWS))]
     for point in points:
         for pin in cell.free:
             for state in states(cell, {pin: False}):
                 flipped = {**state, pin: True}
-                if cell.next_state(state) == cell.next_state(flipped):
-                    continue
                 side = {key: value for key, value in state.items() if key != pin}
-                for kind in ("setup", "hold"):
-                    for rising in (True, False):
-                        found.append(Search(kind, pin, rising, side, point))
+                for stored in deciding_levels(cell, state, flipped):
+                    for kind in ("setup", "hold"):
+                        for rising in (True, False):
+                            found.append(Search(kind, pin, rising, side, point, stored))
         for kind in ("recovery", "removal"):
-            found.append(Search(kind, cell.clear, True, stored_states(cell)[1], point))
+            found.append(Search(kind, cell.force, True, stored_states(cell)[not cell.forced], point))
     return found
 
 
@@ -316,18 +354,18 @@ def constraint_run(cell, search, offset, prefix, number):
     if search.kind in ("setup", "hold"):
         before = {**search.state, search.pin: not search.rising}
         after = {**search.state, search.pin: search.rising}
-        kept = cell.next_state(after if search.kind == "setup" else before)
-        start, events = _stimulus(cell, before, not kept)
+        kept = cell.next_state(after if search.kind == "setup" else before, search.stored)
+        prior = not kept if search.stored is None else search.stored
+        start, events = _stimulus(cell, before, prior)
         middle = SEARCH_EDGE - offset if search.kind == "setup" else SEARCH_EDGE + offset
         events += [edge, (middle, data_ramp, search.pin, search.rising)]
-        prior = not kept
     else:
-        # The clear is held from the start, so the flop holds 0 until the edge
-        start, events = _stimulus(cell, search.state, False, clear_held=True)
+        # The clear or set is held from the start, so the flop holds its forced level until the edge
+        start, events = _stimulus(cell, search.state, cell.forced, force_held=True)
         middle = SEARCH_EDGE - offset if search.kind == "recovery" else SEARCH_EDGE + offset
-        events += [edge, (middle, data_ramp, cell.clear, True)]
-        kept = search.kind == "recovery"
-        prior = False
+        events += [edge, (middle, data_ramp, cell.force, True)]
+        kept = cell.forced != (search.kind == "recovery")
+        prior = cell.forced
     judge = max(SEARCH_EDGE + clock_ramp / 2, middle + data_ramp / 2) + JUDGE_AFTER
     name = f"{prefix}.{search.name()}.{number}"
     return Run(name, waves(cell, start, events), {output: LOADS[0] * 1e-12 for output in cell.outputs},
@@ -392,21 +430,21 @@ def passive_runs(cell, corner, prefix):
                 runs.append(run)
         for clock_high in (False, True):
             side = tag({cell.clock: clock_high})
-            state = {pin: False for pin in cell.free}
-            start, events = _stimulus(cell, state, False, clock_high)
-            events += [(FIRST + ramp / 2, ramp, cell.clear, False), (SECOND + ramp / 2, ramp, cell.clear, True)]
-            runs.append(_passive_run(cell, prefix, cell.clear, slew_index, side, start, events, False, ramp))
+            state = {pin: cell.forced for pin in cell.free}
+            start, events = _stimulus(cell, state, cell.forced, clock_high)
+            events += [(FIRST + ramp / 2, ramp, cell.force, False), (SECOND + ramp / 2, ramp, cell.force, True)]
+            runs.append(_passive_run(cell, prefix, cell.force, slew_index, side, start, events, False, ramp))
     return runs
 
 
 def passive_states(cell, pin):
     """(when, clock high, state) of an input's edges: with the clock high, the default; with the clock low and
-    the clear released, each side state in which the pin decides what the master takes."""
+    the clear or set released, each side state in which the pin decides what the master takes over a stored 0."""
     found = [(None, True, {other: False for other in cell.free})]
     for state in states(cell, {pin: False}):
-        if cell.next_state(state) != cell.next_state({**state, pin: True}):
+        if cell.next_state(state, False) != cell.next_state({**state, pin: True}, False):
             side = {other: value for other, value in state.items() if other != pin}
-            when = "&".join([f"!{cell.clock}", cell.clear, *([label(side)] if side else [])])
+            when = "&".join([f"!{cell.clock}", cell.force, *([label(side)] if side else [])])
             found.append((when, False, state))
     return found
 
@@ -419,25 +457,25 @@ def _passive_run(cell, prefix, pin, slew_index, side, start, events, first_risin
 
 
 def leakage_states(cell):
-    """(when, clock high, stored, clear held): inputs low, the clock low and high with either stored level,
-    and the clear."""
+    """(when, clock high, stored, held): inputs low, the clock low and high with either stored level, and the
+    clear or set held."""
     found = []
     inputs = {pin: False for pin in cell.free}
     quiet = "&".join(f"!{pin}" if pin in inputs else pin for pin in cell.inputs
-                     if pin not in (cell.clock, cell.clear))
+                     if pin not in (cell.clock, cell.force))
     for clock_high in (False, True):
         for stored in (False, True):
             clock = cell.clock if clock_high else f"!{cell.clock}"
-            found.append((f"{clock}&{quiet}&{cell.clear}&{'IQ' if stored else '!IQ'}", clock_high, stored, False))
-    found.append((f"!{cell.clock}&{quiet}&!{cell.clear}", False, False, True))
+            found.append((f"{clock}&{quiet}&{cell.force}&{'IQ' if stored else '!IQ'}", clock_high, stored, False))
+    found.append((f"!{cell.clock}&{quiet}&!{cell.force}", False, cell.forced, True))
     return found
 
 
 def leakage_runs(cell, corner, prefix):
     runs = []
     inputs = {pin: False for pin in cell.free}
-    for number, (when, clock_high, stored, clear_held) in enumerate(leakage_states(cell)):
-        start, events = _stimulus(cell, inputs, stored, clock_high, clear_held)
+    for number, (when, clock_high, stored, held) in enumerate(leakage_states(cell)):
+        start, events = _stimulus(cell, inputs, stored, clock_high, held)
         runs.append(Run(f"{prefix}.leakage.{number}", waves(cell, start, events), {}, LEAKAGE_STOP,
                         {"when": when, "stored": stored}))
     return runs
@@ -599,11 +637,11 @@ def _passive_powers(energies, pin, same_sense=True):
     return [lib.Power(_passive_tables(energies, pin, same_sense, when), when=when) for when in [None, *whens]]
 
 
-def liberty_cell(cell, clock_figures, clear_figures, constraints, capacitances, leakages, energies):
+def liberty_cell(cell, clock_figures, force_figures, constraints, capacitances, leakages, energies):
     pins = [lib.Pin(cell.clock, "input", capacitances[cell.clock], clock=True,
                     powers=_passive_powers(energies, cell.clock))]
     for pin in cell.inputs:
-        if pin in (cell.clock, cell.clear):
+        if pin in (cell.clock, cell.force):
             continue
         partner = cell.complements.get(pin, pin)
         same_sense = partner == pin
@@ -615,20 +653,21 @@ def liberty_cell(cell, clock_figures, clear_figures, constraints, capacitances, 
             timings.append(lib.Timing(cell.clock, f"{kind}_rising", tables))
         pins.append(lib.Pin(pin, "input", capacitances[pin], timings=timings,
                             powers=_passive_powers(energies, partner, same_sense)))
-    timings = [lib.Timing(cell.clock, f"{kind}_rising", _constraint_tables(constraints, kind, cell.clear, (True,)))
+    timings = [lib.Timing(cell.clock, f"{kind}_rising", _constraint_tables(constraints, kind, cell.force, (True,)))
                for kind in ("recovery", "removal")]
-    pins.append(lib.Pin(cell.clear, "input", capacitances[cell.clear], timings=timings,
-                        powers=_passive_powers(energies, cell.clear)))
+    pins.append(lib.Pin(cell.force, "input", capacitances[cell.force], timings=timings,
+                        powers=_passive_powers(energies, cell.force)))
     for output, positive in zip(cell.outputs, (True, False)):
         timing, power = _arc_tables(CLOCK_SLEWS, clock_figures, output, (True, False))
         order = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
         timings = [lib.Timing(cell.clock, "rising_edge", {name: timing[name] for name in order}, "non_unate")]
-        clear_timing, _ = _arc_tables(CLEAR_SLEWS, clear_figures, output, (not positive,))
-        timings.append(lib.Timing(cell.clear, "clear", clear_timing,
-                                  "positive_unate" if positive else "negative_unate"))
+        rising = positive == cell.forced
+        force_timing, _ = _arc_tables(CLEAR_SLEWS, force_figures, output, (rising,))
+        timings.append(lib.Timing(cell.force, cell.force_kind, force_timing,
+                                  "negative_unate" if rising else "positive_unate"))
         powers = [lib.Power({name: power[name] for name in ("rise_power", "fall_power")}, related_pin=cell.clock)]
         pins.append(lib.Pin(output, "output", function="IQ" if positive else "IQN", max_capacitance=LOADS[-1],
                             timings=timings, powers=powers))
-    flop = lib.Flop("IQ", "IQN", cell.next_state_text(), cell.clock, f"!{cell.clear}")
+    flop = lib.Flop("IQ", "IQN", cell.next_state_text(), cell.clock, **{cell.force_kind: f"!{cell.force}"})
     return lib.Cell(cell.name, cell.area, {"VDD": "primary_power", "VSS": "primary_ground"}, pins,
                     leakage=list(leakages.items()), ff=flop)

@@ -45,7 +45,7 @@ class FlopJob:
     def first_decks(self):
         cell, corner, prefix = self.cell, self.corner, self.prefix
         decks = self._decks("clock", flop.clock_arc_runs(cell, corner, prefix))
-        decks += self._decks("clear", flop.clear_arc_runs(cell, corner, prefix))
+        decks += self._decks(cell.force_kind, flop.force_arc_runs(cell, corner, prefix))
         decks += self._decks("passive", flop.passive_runs(cell, corner, prefix))
         decks += self._decks("leakage", flop.leakage_runs(cell, corner, prefix), flop.LEAKAGE_OPTIONS,
                              flop.LEAKAGE_MAX_STEP)
@@ -78,7 +78,7 @@ class FlopJob:
     def constraints(self):
         values = {}
         for search in self.searches:
-            values.setdefault(search.key, {})[flop.label(search.state)] = search.passing
+            values.setdefault(search.key, {})[flop.label(search.side)] = search.passing
         return flop.greatest_constraints(values)
 
     def arcs(self, group):
@@ -109,5 +109,5 @@ class FlopJob:
 
     def liberty_cell(self):
         energies, capacitances = self.passive()
-        return flop.liberty_cell(self.cell, self.arcs("clock"), self.arcs("clear"), self.constraints(), capacitances,
+        return flop.liberty_cell(self.cell, self.arcs("clock"), self.arcs(self.cell.force_kind), self.constraints(), capacitances,
                                  self.leakages(), energies)
