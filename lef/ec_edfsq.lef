@@ -106,7 +106,7 @@ MACRO ec_edfsq
         RECT 9.980 0.220 10.140 0.810 ;
         RECT 14.790 0.220 14.950 0.810 ;
         RECT 0.000 -0.220 17.280 0.220 ;
-        RECT 0.410 0.220 0.570 1.160 ;
+        RECT 0.380 0.220 0.540 1.160 ;
     END
   END VSS
   OBS
@@ -197,7 +197,7 @@ MACRO ec_edfsq
         RECT 14.070 3.685 14.380 3.895 ;
         RECT 14.135 3.510 14.295 3.685 ;
         RECT 14.590 3.205 14.800 3.515 ;
-        RECT 14.615 2.930 14.775 3.205 ;
+        RECT 14.615 2.770 14.775 3.205 ;
         RECT 14.970 1.425 15.130 1.830 ;
         RECT 14.915 1.115 15.125 1.220 ;
         RECT 14.915 1.220 15.130 1.425 ;
