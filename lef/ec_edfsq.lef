@@ -33,9 +33,9 @@ MACRO ec_edfsq
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.620 1.550 3.780 1.600 ;
-        RECT 3.620 1.760 3.780 1.810 ;
-        RECT 3.620 1.600 3.975 1.760 ;
+        RECT 3.620 1.590 3.780 1.640 ;
+        RECT 3.620 1.800 3.780 1.850 ;
+        RECT 3.620 1.640 3.975 1.800 ;
         RECT 3.975 1.495 4.185 1.865 ;
     END
   END DE
