@@ -1,4 +1,4 @@
-* flop_compare: Q/QN skew and clock-to-Q spread over 01110111 of ec_sdfrq_dr and ec_cdfrq against sg13g2_dfrbp_1
+* flop_compare: Q/QN skew and clock-to-Q spread over 01110111 of ec_sdfrq_dr, ec_cdfrq and ec_edfsq against sg13g2_dfrbp_1
 
 .param period=10n edge=50p
 
@@ -21,18 +21,29 @@ vpn dpn 0 pwl(0 {vpref} {1.25*period} {vpref} {1.25*period+edge} 0 {4.25*period}
 + {5.25*period} {vpref} {5.25*period+edge} 0)
 vse se 0 0
 
+* ec_edfsq: the same data with DE high, then 0 from bit 8, so that it sets from a stored 0 while
+* CK is high (8.65 T) and while it is low (10.1 T)
+ved ed 0 pwl(0 0 {1.25*period} 0 {1.25*period+edge} {vdd} {4.25*period} {vdd} {4.25*period+edge} 0
++ {5.25*period} 0 {5.25*period+edge} {vdd} {7.75*period} {vdd} {7.75*period+edge} 0)
+ven en 0 {vdd}
+vsn sn 0 pwl(0 0 {period/4} 0 {period/4+edge} {vdd} {8.65*period} {vdd} {8.65*period+edge} 0
++ {8.9*period} 0 {8.9*period+edge} {vdd} {10.1*period} {vdd} {10.1*period+edge} 0 {10.35*period} 0
++ {10.35*period+edge} {vdd})
+
 * Flip-flops, 15 fF on every output
 xs vdd 0 ck d 0 se rn qs qsn ec_sdfrq_dr
 xc vdd 0 ck dp dpn rn qc ec_cdfrq
+xe vdd 0 ck ed en sn qe ec_edfsq
 xr qr qrn ck d rn vdd 0 sg13g2_dfrbp_1
 cs qs 0 15f
 csn qsn 0 15f
 cc qc 0 15f
+ce qe 0 15f
 cr qr 0 15f
 crn qrn 0 15f
 
 .control
-tran 2p 95n
+tran 2p 105n
 
 * Q changes at the edges of bits 1, 4 and 5; each crossing is the first after T/4 before its edge
 * A measure that finds no crossing leaves its value at -1, and then no figure is printed
@@ -40,8 +51,8 @@ let failed = 0
 compose edges values 1 4 5
 let period = 10n
 let half = v(vdd)[0] / 2
-let fastest = vector(3) * 0 + 1
-let slowest = vector(3) * 0 - 1
+let fastest = vector(4) * 0 + 1
+let slowest = vector(4) * 0 - 1
 let skew = vector(2) * 0
 let k = 0
 while k < 3
@@ -50,23 +61,26 @@ while k < 3
   let tqs = -1
   let tqsn = -1
   let tqc = -1
+  let tqe = -1
   let tqr = -1
   let tqrn = -1
   meas tran tck when v(ck)=$&half rise=1 td=$&start
   meas tran tqs when v(qs)=$&half cross=1 td=$&start
   meas tran tqsn when v(qsn)=$&half cross=1 td=$&start
   meas tran tqc when v(qc)=$&half cross=1 td=$&start
+  meas tran tqe when v(qe)=$&half cross=1 td=$&start
   meas tran tqr when v(qr)=$&half cross=1 td=$&start
   meas tran tqrn when v(qrn)=$&half cross=1 td=$&start
-  if tck < 0 | tqs < 0 | tqsn < 0 | tqc < 0 | tqr < 0 | tqrn < 0
+  if tck < 0 | tqs < 0 | tqsn < 0 | tqc < 0 | tqe < 0 | tqr < 0 | tqrn < 0
     let failed = 1
   end
-  let delay = vector(3)
+  let delay = vector(4)
   let delay[0] = tqs - tck
   let delay[1] = tqc - tck
   let delay[2] = tqr - tck
+  let delay[3] = tqe - tck
   let j = 0
-  while j < 3
+  while j < 4
     if delay[j] < fastest[j]
       let fastest[j] = delay[j]
     end
@@ -120,27 +134,51 @@ while k < 2
   let k = k + 1
 end
 
+* Set to Q of ec_edfsq, the slower of the two sets
+let set = 0
+compose sets values 8.65 10.1
+let k = 0
+while k < 2
+  let start = sets[k] * period - period / 8
+  let tsn = -1
+  let tqes = -1
+  meas tran tsn when v(sn)=$&half fall=1 td=$&start
+  meas tran tqes when v(qe)=$&half rise=1 td=$&start
+  if tsn < 0 | tqes < 0
+    let failed = 1
+  end
+  if tqes - tsn > set
+    let set = tqes - tsn
+  end
+  let k = k + 1
+end
+
 * Figures in ps
 let sdfrq_dr_skew_ps = skew[0] * 1e12
 let dfrbp_skew_ps = skew[1] * 1e12
 let sdfrq_dr_spread_ps = (slowest[0] - fastest[0]) * 1e12
 let cdfrq_spread_ps = (slowest[1] - fastest[1]) * 1e12
+let edfsq_spread_ps = (slowest[3] - fastest[3]) * 1e12
 let dfrbp_spread_ps = (slowest[2] - fastest[2]) * 1e12
 let sdfrq_dr_clock_to_q_ps = slowest[0] * 1e12
 let cdfrq_clock_to_q_ps = slowest[1] * 1e12
+let edfsq_clock_to_q_ps = slowest[3] * 1e12
 let dfrbp_clock_to_q_ps = slowest[2] * 1e12
 let sdfrq_dr_clear_to_q_ps = clear[0] * 1e12
 let cdfrq_clear_to_q_ps = clear[1] * 1e12
 let dfrbp_clear_to_q_ps = clear[2] * 1e12
+let edfsq_set_to_q_ps = set * 1e12
 let sdfrq_dr_skew_ratio = sdfrq_dr_skew_ps / dfrbp_skew_ps
 let sdfrq_dr_spread_ratio = sdfrq_dr_spread_ps / dfrbp_spread_ps
 let cdfrq_spread_ratio = cdfrq_spread_ps / dfrbp_spread_ps
+let edfsq_spread_ratio = edfsq_spread_ps / dfrbp_spread_ps
 if failed = 0
   print sdfrq_dr_skew_ps dfrbp_skew_ps sdfrq_dr_skew_ratio
-  print sdfrq_dr_spread_ps cdfrq_spread_ps dfrbp_spread_ps
-  print sdfrq_dr_spread_ratio cdfrq_spread_ratio
-  print sdfrq_dr_clock_to_q_ps cdfrq_clock_to_q_ps dfrbp_clock_to_q_ps
+  print sdfrq_dr_spread_ps cdfrq_spread_ps edfsq_spread_ps dfrbp_spread_ps
+  print sdfrq_dr_spread_ratio cdfrq_spread_ratio edfsq_spread_ratio
+  print sdfrq_dr_clock_to_q_ps cdfrq_clock_to_q_ps edfsq_clock_to_q_ps dfrbp_clock_to_q_ps
   print sdfrq_dr_clear_to_q_ps cdfrq_clear_to_q_ps dfrbp_clear_to_q_ps
+  print edfsq_set_to_q_ps
 else
   echo "flop_compare: an output never crossed vdd/2, so no figure is printed"
 end

@@ -1,4 +1,4 @@
-* flop_function: ec_sdfrq_dr and ec_cdfrq against their Verilog models, with data, scan shift and clears
+* flop_function: ec_sdfrq_dr, ec_cdfrq and ec_edfsq against their Verilog models, with data, scan shift, enable, clears and sets
 
 .param period=10n edge=50p
 
@@ -37,12 +37,26 @@ vpn dpn 0 pwl(0 {vpref} {0.75*period} {vpref} {0.75*period+edge} 0 {3.75*period}
 + {10.75*period+edge} {vpref} {11.75*period} {vpref} {11.75*period+edge} 0 {14.75*period} 0
 + {14.75*period+edge} {vpref})
 
+* ec_edfsq: D as ec_sdfrq_dr's, 0111 0111 0100 1110 at the edges, with DE 1101 0111 0111 0011, so
+* that it holds a 1 against D at 0 (edges 4 and 8) and a 0 against D at 1 (edge 12)
+* Set at the start, then low pulses while CK is high (10.6 T) and while it is low (13.05 T)
+ven en 0 pwl(0 {vdd} {1.75*period} {vdd} {1.75*period+edge} 0 {2.75*period} 0
++ {2.75*period+edge} {vdd} {3.75*period} {vdd} {3.75*period+edge} 0 {4.75*period} 0
++ {4.75*period+edge} {vdd} {7.75*period} {vdd} {7.75*period+edge} 0 {8.75*period} 0
++ {8.75*period+edge} {vdd} {11.75*period} {vdd} {11.75*period+edge} 0 {13.75*period} 0
++ {13.75*period+edge} {vdd})
+vsn sn 0 pwl(0 0 {0.25*period} 0 {0.25*period+edge} {vdd} {10.6*period} {vdd}
++ {10.6*period+edge} 0 {10.85*period} 0 {10.85*period+edge} {vdd} {13.05*period} {vdd}
++ {13.05*period+edge} 0 {13.3*period} 0 {13.3*period+edge} {vdd})
+
 * Flip-flops, 15 fF on every output
 xs vdd 0 ck d si se rn qs qsn ec_sdfrq_dr
 xc vdd 0 ck dp dpn rn qc ec_cdfrq
+xe vdd 0 ck d en sn qe ec_edfsq
 cs qs 0 15f
 csn qsn 0 15f
 cc qc 0 15f
+ce qe 0 15f
 
 .control
 tran 10p 160n
@@ -74,8 +88,26 @@ while k < samples
   end
   let k = k + 1
 end
-print samples
+
+* ec_edfsq after each edge, and before, during and after each set
+compose at values 0.9 1.9 2.9 3.9 4.9 5.9 6.9 7.9 8.9 9.9 10.55 10.75 10.95 11.9 12.9
++ 13.02 13.2 13.4 13.9 14.9 15.9
+compose want_edfsq values 0 1 1 1 1 1 1 1 1 1 0 1 1 0 0 0 1 1 1 1 0
+let edfsq_samples = length(at)
+let edfsq_wrong_samples = 0
+let k = 0
+while k < edfsq_samples
+  let t = at[k] * period
+  meas tran qe_at find v(qe) at=$&t
+  let sense = 2 * want_edfsq[k] - 1
+  if (qe_at - half) * sense <= 0
+    let edfsq_wrong_samples = edfsq_wrong_samples + 1
+  end
+  let k = k + 1
+end
+print samples edfsq_samples
 print sdfrq_dr_wrong_samples
 print cdfrq_wrong_samples
+print edfsq_wrong_samples
 .endc
 .end

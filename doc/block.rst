@@ -4,7 +4,7 @@ Routed block
 The pipe block (``block/pipe``) is the library's routed block. It carries
 four bits from launch flops through a TSEL P, N, P pipeline into capture
 flops, so it uses every row cell drawn so far: ec_sdfrq_dr, tsel_pbuf,
-tsel_nbuf, ec_cdfrq and ec_tap. OpenROAD-flow-scripts places and routes it
+tsel_nbuf, ec_cdfrq, ec_edfsq and ec_tap. OpenROAD-flow-scripts places and routes it
 with ``make block``, and the ``routed`` check of ``signoff run`` runs the
 kit's DRC and LVS on the result (``build/block/pipe/6_final.odb`` and
 ``6_final.gds``).
@@ -18,6 +18,11 @@ tsel_pbuf drives D and DN of an ec_cdfrq. The launch flops form one scan
 chain: SI of bit 0 comes from the block input, and Q of each flop feeds SI
 of the next. The netlist ``block/pipe/pipe.v`` is structural, so synthesis
 is skipped.
+
+An ec_edfsq holds the valid flag inverted (VN). RN sets it, so the block reads
+not valid after reset. At each CK edge enabled by DE it stores SE, so captures
+taken during a scan shift read not valid too. Until the library has an
+inverter, VN leaves the block as it is.
 
 .. list-table::
    :header-rows: 1
@@ -33,10 +38,13 @@ is skipped.
      - power clock of the TSEL stages
    * - RN
      - in
-     - clear, low active
+     - clear of the data flops and set of the valid flag, low active
    * - SE, SI
      - in
      - scan enable and scan input
+   * - DE
+     - in
+     - enable of the valid flag
    * - D[3:0]
      - in
      - data into the launch flops
@@ -46,6 +54,9 @@ is skipped.
    * - SO
      - out
      - scan output, Q of the last launch flop
+   * - VN
+     - out
+     - high while Q is not valid
    * - VDD, VSS, PREF, NREF
      - supply
      - rails and the TSEL references

@@ -48,6 +48,7 @@ class Flop:
 FLOPS = {
     "ec_cdfrq": Flop("cdfrq", "tqc"),
     "ec_sdfrq_dr": Flop("sdfrq_dr", "tqs", "tqsn"),
+    "ec_edfsq": Flop("edfsq", "tqe"),
 }
 
 

@@ -13,5 +13,5 @@ create_clock -name PHI -period $period \
 set_ideal_network [get_ports PHI]
 
 # Ports
-set_input_delay $io_delay -clock CK [get_ports {D[*] SI SE RN}]
-set_output_delay $io_delay -clock CK [get_ports {Q[*] SO}]
+set_input_delay $io_delay -clock CK [get_ports {D[*] SI SE DE RN}]
+set_output_delay $io_delay -clock CK [get_ports {Q[*] SO VN}]

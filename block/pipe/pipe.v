@@ -1,10 +1,11 @@
 // pipe: four bits launched by a scan chain of ec_sdfrq_dr, carried through a
-// TSEL P, N, P pipeline and captured by ec_cdfrq.
-module pipe (CK, PHI, RN, SE, SI, D, Q, SO);
-  input CK, PHI, RN, SE, SI;
+// TSEL P, N, P pipeline and captured by ec_cdfrq. VN is high while Q is not
+// valid: after reset, and after an edge enabled by DE with SE high.
+module pipe (CK, PHI, RN, SE, SI, DE, D, Q, SO, VN);
+  input CK, PHI, RN, SE, SI, DE;
   input [3:0] D;
   output [3:0] Q;
-  output SO;
+  output SO, VN;
 
   wire [2:0] launch;
   wire [3:0] launch_n;
@@ -37,4 +38,7 @@ module pipe (CK, PHI, RN, SE, SI, D, Q, SO);
   ec_cdfrq capture_1 (.CK(CK), .D(stage3[1]), .DN(stage3_n[1]), .RN(RN), .Q(Q[1]));
   ec_cdfrq capture_2 (.CK(CK), .D(stage3[2]), .DN(stage3_n[2]), .RN(RN), .Q(Q[2]));
   ec_cdfrq capture_3 (.CK(CK), .D(stage3[3]), .DN(stage3_n[3]), .RN(RN), .Q(Q[3]));
+
+  // Valid flag, stored inverted so that reset reads not valid
+  ec_edfsq valid_n (.CK(CK), .D(SE), .DE(DE), .SN(RN), .Q(VN));
 endmodule
