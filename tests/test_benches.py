@@ -75,18 +75,65 @@ def test_cascade_margin_limit(tmp_path, scale, wrong):
 
 # flop_energy study deck
 ENERGY = BENCHES / "study" / "flop_energy.sp"
+STAND_INS = CASES / "flops_energy_standin.spice"
+FLOPS = ("sdfrq_dr", "cdfrq", "edfsq", "dfrbp")
+
+
+def stand_in_params(values):
+    return "\n".join(f".param {flop}_{name}={value}" for flop, settings in values.items()
+                     for name, value in settings.items())
+
+
+def hand_energy(flop, leak, clock, data, vdd=1.2, vpref=1.05):
+    """fJ per cycle of a stand-in flop, toggling and held, by parts."""
+    # R across VDD takes V^2 T / R, and a pin of C takes C V^2 from its driver at every rise.
+    # D rises four times in the eight toggling cycles; ec_cdfrq has D and DN, both at vpref.
+    supply = vdd ** 2 / leak * 10e-9 * 1e15
+    clocked = clock * vdd ** 2 * 1e15
+    data_in = data * vpref ** 2 * 1e15 if flop == "cdfrq" else data * vdd ** 2 / 2 * 1e15
+    figures = {"toggle_vdd_fj": supply, "toggle_clock_fj": clocked, "toggle_data_fj": data_in,
+               "hold_vdd_fj": supply, "hold_clock_fj": clocked, "hold_data_fj": 0.0}
+    figures["toggle_fj"] = supply + clocked + data_in
+    figures["hold_fj"] = supply + clocked
+    return {f"{flop}_{name}": value for name, value in figures.items()}
 
 
 def test_flop_energy_against_hand_calculation(tmp_path):
-    figures = run_deck(ENERGY, CASES / "flops_energy_standin.spice", 1.2, tmp_path)
-    # a clock pin of C takes C V^2 per cycle from its driver; 1 Mohm takes V^2 T / R
-    assert figures["cdfrq_hold_clock_fj"] == pytest.approx(2 * 1.44, rel=0.02)
-    assert figures["dfrbp_hold_clock_fj"] == pytest.approx(3 * 1.44, rel=0.02)
-    assert figures["cdfrq_hold_vdd_fj"] == pytest.approx(1.44 / 1e6 * 10e-9 * 1e15, rel=0.01)
-    assert figures["dfrbp_toggle_vdd_fj"] == pytest.approx(14.4, rel=0.01)
-    assert figures["hold_ratio"] == pytest.approx((2 * 1.44 + 14.4) / (3 * 1.44 + 14.4), rel=0.02)
+    values = {"sdfrq_dr": {"leak": 1e6, "clock": 2e-15, "data": 1e-15},
+              "cdfrq": {"leak": 2e6, "clock": 3e-15, "data": 2e-15},
+              "edfsq": {"leak": 4e6, "clock": 1e-15, "data": 3e-15},
+              "dfrbp": {"leak": 0.5e6, "clock": 4e-15, "data": 1.5e-15}}
+    figures = run_deck(ENERGY, STAND_INS, 1.2, tmp_path, stand_in_params(values))
+    expected = {}
+    for flop, settings in values.items():
+        expected.update(hand_energy(flop, **settings))
+    zero = [name for name, value in expected.items() if value == 0]
+    assert {name: figures.get(name) for name in expected if name not in zero} == pytest.approx(
+        {name: value for name, value in expected.items() if name not in zero}, rel=0.01)
+    assert all(abs(figures[name]) < 1e-3 for name in zero)
 
 
-def test_flop_energy_needs_q_to_toggle(tmp_path):
-    figures = run_deck(ENERGY, CASES / "flops_energy_stuck.spice", 1.2, tmp_path)
-    assert not any(name.endswith(("_fj", "_ratio")) for name in figures)
+@pytest.mark.parametrize("ours, kit", [(1e6, 3e6), (3e6, 1e6)])
+def test_flop_energy_ratio_is_ours_over_kit(tmp_path, ours, kit):
+    # leak is a resistance, so the smaller one draws the larger energy
+    values = {flop: {"leak": kit if flop == "dfrbp" else ours} for flop in FLOPS}
+    figures = run_deck(ENERGY, STAND_INS, 1.2, tmp_path, stand_in_params(values))
+    hand = {flop: hand_energy(flop, values[flop]["leak"], 1e-15, 1e-15) for flop in FLOPS}
+    for flop in FLOPS[:3]:
+        for window in ("toggle", "hold"):
+            ratio = hand[flop][f"{flop}_{window}_fj"] / hand["dfrbp"][f"dfrbp_{window}_fj"]
+            assert (ratio > 1) == (ours < kit)
+            assert figures[f"{flop}_{window}_ratio"] == pytest.approx(ratio, rel=0.01)
+
+
+def test_flop_energy_missing_netlist_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        run_deck(ENERGY, CASES / "absent.spice", 1.2, tmp_path)
+
+
+# follow = 0 leaves a Q at 0 through the toggling cycles; set_at = 120n lifts it in the held ones
+@pytest.mark.parametrize("fault", ["follow=0", "set_at=120n"])
+@pytest.mark.parametrize("flop", FLOPS)
+def test_flop_energy_prints_nothing_when_one_q_fails(tmp_path, flop, fault):
+    figures = run_deck(ENERGY, STAND_INS, 1.2, tmp_path, f".param {flop}_{fault}")
+    assert figures == {}

@@ -1,116 +1,120 @@
-* flop_energy: energy per clock cycle of ec_cdfrq and sg13g2_dfrbp_1, Q toggling and Q held
+* flop_energy: energy per clock cycle of ec_sdfrq_dr, ec_cdfrq, ec_edfsq and sg13g2_dfrbp_1, Q toggling and Q held
 
 .param period=10n edge=50p
 
-* Each flop has its own supply, clock and data sources, so that every charge is its own
+* Every flop has its own supply, clock and data sources, so that each charge is its own
 * Clock and loads as in flop_compare: 10 ns period, 50 ps edges, 15 fF on every output
-vddc vddc 0 {vdd}
-vddr vddr 0 {vdd}
-vckc ckc 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
-vckr ckr 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
-vrnc rnc 0 pwl(0 0 {period/4} 0 {period/4+edge} {vdd})
-vrnr rnr 0 pwl(0 0 {period/4} 0 {period/4+edge} {vdd})
+vdd_sdfrq_dr vdd_sdfrq_dr 0 {vdd}
+vdd_cdfrq vdd_cdfrq 0 {vdd}
+vdd_edfsq vdd_edfsq 0 {vdd}
+vdd_dfrbp vdd_dfrbp 0 {vdd}
+vck_sdfrq_dr ck_sdfrq_dr 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
+vck_cdfrq ck_cdfrq 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
+vck_edfsq ck_edfsq 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
+vck_dfrbp ck_dfrbp 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
+
+* Clear and set released at T/4, enable held high
+vrn_sdfrq_dr rn_sdfrq_dr 0 pwl(0 0 {period/4} 0 {period/4+edge} {vdd})
+vrn_cdfrq rn_cdfrq 0 pwl(0 0 {period/4} 0 {period/4+edge} {vdd})
+vsn_edfsq sn_edfsq 0 pwl(0 0 {period/4} 0 {period/4+edge} {vdd})
+vrn_dfrbp rn_dfrbp 0 pwl(0 0 {period/4} 0 {period/4+edge} {vdd})
+vde_edfsq de_edfsq 0 {vdd}
 
 * Data: bits 0 and 1 low, bits 2 to 9 alternate from 1, bits 10 to 17 low
-* Bit k from (k + 1/4) T, a quarter period before its clock edge
-vd d 0 pwl(0 0 {2.25*period} 0 {2.25*period+edge} {vdd} {3.25*period} {vdd} {3.25*period+edge} 0
-+ {4.25*period} 0 {4.25*period+edge} {vdd} {5.25*period} {vdd} {5.25*period+edge} 0
-+ {6.25*period} 0 {6.25*period+edge} {vdd} {7.25*period} {vdd} {7.25*period+edge} 0
-+ {8.25*period} 0 {8.25*period+edge} {vdd} {9.25*period} {vdd} {9.25*period+edge} 0)
-vp dp 0 pwl(0 0 {2.25*period} 0 {2.25*period+edge} {vpref} {3.25*period} {vpref} {3.25*period+edge} 0
-+ {4.25*period} 0 {4.25*period+edge} {vpref} {5.25*period} {vpref} {5.25*period+edge} 0
-+ {6.25*period} 0 {6.25*period+edge} {vpref} {7.25*period} {vpref} {7.25*period+edge} 0
-+ {8.25*period} 0 {8.25*period+edge} {vpref} {9.25*period} {vpref} {9.25*period+edge} 0)
-vpn dpn 0 pwl(0 {vpref} {2.25*period} {vpref} {2.25*period+edge} 0 {3.25*period} 0 {3.25*period+edge} {vpref}
-+ {4.25*period} {vpref} {4.25*period+edge} 0 {5.25*period} 0 {5.25*period+edge} {vpref}
-+ {6.25*period} {vpref} {6.25*period+edge} 0 {7.25*period} 0 {7.25*period+edge} {vpref}
-+ {8.25*period} {vpref} {8.25*period+edge} 0 {9.25*period} 0 {9.25*period+edge} {vpref})
+* Bit k starts at (k + 1/4) T, a quarter period before its clock edge, so four pulses of one bit
+vd_sdfrq_dr d_sdfrq_dr 0 pulse(0 {vdd} {2.25*period} {edge} {edge} {period-edge} {2*period} 4)
+vd_cdfrq d_cdfrq 0 pulse(0 {vpref} {2.25*period} {edge} {edge} {period-edge} {2*period} 4)
+vdn_cdfrq dn_cdfrq 0 pulse({vpref} 0 {2.25*period} {edge} {edge} {period-edge} {2*period} 4)
+vd_edfsq d_edfsq 0 pulse(0 {vdd} {2.25*period} {edge} {edge} {period-edge} {2*period} 4)
+vd_dfrbp d_dfrbp 0 pulse(0 {vdd} {2.25*period} {edge} {edge} {period-edge} {2*period} 4)
 
-xc vddc 0 ckc dp dpn rnc qc ec_cdfrq
-xr qr qrn ckr d rnr vddr 0 sg13g2_dfrbp_1
-cc qc 0 15f
-cr qr 0 15f
-crn qrn 0 15f
+* Flops, SE and SI low
+xsdfrq_dr vdd_sdfrq_dr 0 ck_sdfrq_dr d_sdfrq_dr 0 0 rn_sdfrq_dr q_sdfrq_dr qn_sdfrq_dr ec_sdfrq_dr
+xcdfrq vdd_cdfrq 0 ck_cdfrq d_cdfrq dn_cdfrq rn_cdfrq q_cdfrq ec_cdfrq
+xedfsq vdd_edfsq 0 ck_edfsq d_edfsq de_edfsq sn_edfsq q_edfsq ec_edfsq
+xdfrbp q_dfrbp qn_dfrbp ck_dfrbp d_dfrbp rn_dfrbp vdd_dfrbp 0 sg13g2_dfrbp_1
+cq_sdfrq_dr q_sdfrq_dr 0 15f
+cqn_sdfrq_dr qn_sdfrq_dr 0 15f
+cq_cdfrq q_cdfrq 0 15f
+cq_edfsq q_edfsq 0 15f
+cq_dfrbp q_dfrbp 0 15f
+cqn_dfrbp qn_dfrbp 0 15f
 
 .control
 tran 2p 180n
 
-* Q toggles at edges 2 to 9 (window 2T to 10T) and holds at edges 10 to 17 (10T to 18T)
+* Q toggles at edges 2 to 9 (2T to 10T) and holds low at edges 10 to 17 (10T to 18T)
 let period = 10n
 let cycles = 8
-let supply_c = -v(vddc) * i(vddc)
-let supply_r = -v(vddr) * i(vddr)
-
-* An ideal source takes back on the falling edge what it gave on the rising one, which a
-* CMOS driver never does: the inputs are charged at the charge drawn into them times their high level
-let into_ck_c = -i(vckc)
-let into_ck_r = -i(vckr)
-let into_dp = -i(vp)
-let into_dpn = -i(vpn)
-let into_d = -i(vd)
-let clock_c = v(vddc)[0] * (into_ck_c + abs(into_ck_c)) / 2
-let clock_r = v(vddr)[0] * (into_ck_r + abs(into_ck_r)) / 2
-let vpref_level = vecmax(v(dp))
-let data_c = vpref_level * ((into_dp + abs(into_dp)) / 2 + (into_dpn + abs(into_dpn)) / 2)
-let data_r = v(vddr)[0] * (into_d + abs(into_d)) / 2
 let toggle_start = 2 * period
 let toggle_stop = 10 * period
 let hold_stop = 18 * period
-meas tran es_ct integ supply_c from=$&toggle_start to=$&toggle_stop
-meas tran es_rt integ supply_r from=$&toggle_start to=$&toggle_stop
-meas tran ec_ct integ clock_c from=$&toggle_start to=$&toggle_stop
-meas tran ec_rt integ clock_r from=$&toggle_start to=$&toggle_stop
-meas tran ed_ct integ data_c from=$&toggle_start to=$&toggle_stop
-meas tran ed_rt integ data_r from=$&toggle_start to=$&toggle_stop
-meas tran es_ch integ supply_c from=$&toggle_stop to=$&hold_stop
-meas tran es_rh integ supply_r from=$&toggle_stop to=$&hold_stop
-meas tran ec_ch integ clock_c from=$&toggle_stop to=$&hold_stop
-meas tran ec_rh integ clock_r from=$&toggle_stop to=$&hold_stop
+let level = v(vdd_dfrbp)[0]
+let half = level / 2
+let vpref_level = vecmax(v(d_cdfrq))
 
-* Q must cross vdd/2 eight times in the first window and stay low in the second
-* A measure that finds no crossing leaves its value at -1, and then no figure is printed
-let half = v(vddc)[0] / 2
-let qc_eighth = -1
-let qr_eighth = -1
-meas tran qc_eighth when v(qc)=$&half cross=8 from=$&toggle_start to=$&toggle_stop
-meas tran qr_eighth when v(qr)=$&half cross=8 from=$&toggle_start to=$&toggle_stop
-meas tran qc_hold_max max v(qc) from=$&toggle_stop to=$&hold_stop
-meas tran qr_hold_max max v(qr) from=$&toggle_stop to=$&hold_stop
-let failed = 0
-if qc_eighth < 0 | qr_eighth < 0 | qc_hold_max > half | qr_hold_max > half
-  let failed = 1
+* An ideal source takes back on the falling edge what it gave on the rising one, which a
+* CMOS driver never does, so an input costs the charge drawn into it times its high level
+let into_d = -i(vd_cdfrq)
+let into_dn = -i(vdn_cdfrq)
+let data_cdfrq = vpref_level * ((into_d + abs(into_d)) / 2 + (into_dn + abs(into_dn)) / 2)
+foreach flop sdfrq_dr edfsq dfrbp
+  let into_d = -i(vd_{$flop})
+  let data_{$flop} = level * (into_d + abs(into_d)) / 2
 end
-let cdfrq_q_toggled_at_ns = qc_eighth * 1e9
-let dfrbp_q_toggled_at_ns = qr_eighth * 1e9
-let cdfrq_hold_q_max_v = qc_hold_max
-let dfrbp_hold_q_max_v = qr_hold_max
 
-* Energies per cycle in fJ: VDD, clock and data sources
-let cdfrq_toggle_vdd_fj = es_ct / cycles * 1e15
-let dfrbp_toggle_vdd_fj = es_rt / cycles * 1e15
-let cdfrq_toggle_clock_fj = ec_ct / cycles * 1e15
-let dfrbp_toggle_clock_fj = ec_rt / cycles * 1e15
-let cdfrq_toggle_data_fj = ed_ct / cycles * 1e15
-let dfrbp_toggle_data_fj = ed_rt / cycles * 1e15
-let cdfrq_hold_vdd_fj = es_ch / cycles * 1e15
-let dfrbp_hold_vdd_fj = es_rh / cycles * 1e15
-let cdfrq_hold_clock_fj = ec_ch / cycles * 1e15
-let dfrbp_hold_clock_fj = ec_rh / cycles * 1e15
-let cdfrq_toggle_fj = cdfrq_toggle_vdd_fj + cdfrq_toggle_clock_fj + cdfrq_toggle_data_fj
-let dfrbp_toggle_fj = dfrbp_toggle_vdd_fj + dfrbp_toggle_clock_fj + dfrbp_toggle_data_fj
-let cdfrq_hold_fj = cdfrq_hold_vdd_fj + cdfrq_hold_clock_fj
-let dfrbp_hold_fj = dfrbp_hold_vdd_fj + dfrbp_hold_clock_fj
-let toggle_ratio = cdfrq_toggle_fj / dfrbp_toggle_fj
-let hold_ratio = cdfrq_hold_fj / dfrbp_hold_fj
+* Measures write to /dev/null, so that a run whose guard fails prints no figure at all
+let failed = 0
+foreach flop sdfrq_dr cdfrq edfsq dfrbp
+  let supply = -i(vdd_{$flop}) * level
+  let into_ck = -i(vck_{$flop})
+  let clock = level * (into_ck + abs(into_ck)) / 2
+  let data = data_{$flop}
+  meas tran vdd_toggle integ supply from=$&toggle_start to=$&toggle_stop > /dev/null
+  meas tran clock_toggle integ clock from=$&toggle_start to=$&toggle_stop > /dev/null
+  meas tran data_toggle integ data from=$&toggle_start to=$&toggle_stop > /dev/null
+  meas tran vdd_hold integ supply from=$&toggle_stop to=$&hold_stop > /dev/null
+  meas tran clock_hold integ clock from=$&toggle_stop to=$&hold_stop > /dev/null
+  meas tran data_hold integ data from=$&toggle_stop to=$&hold_stop > /dev/null
+
+  let {$flop}_toggle_vdd_fj = vdd_toggle / cycles * 1e15
+  let {$flop}_toggle_clock_fj = clock_toggle / cycles * 1e15
+  let {$flop}_toggle_data_fj = data_toggle / cycles * 1e15
+  let {$flop}_toggle_fj = {$flop}_toggle_vdd_fj + {$flop}_toggle_clock_fj + {$flop}_toggle_data_fj
+  let {$flop}_hold_vdd_fj = vdd_hold / cycles * 1e15
+  let {$flop}_hold_clock_fj = clock_hold / cycles * 1e15
+  let {$flop}_hold_data_fj = data_hold / cycles * 1e15
+  let {$flop}_hold_fj = {$flop}_hold_vdd_fj + {$flop}_hold_clock_fj + {$flop}_hold_data_fj
+
+* Q must cross vdd/2 eight times in the first window and stay below it in the second
+* A measure that finds no crossing leaves its value at -1
+  let eighth = -1
+  meas tran eighth when v(q_{$flop})=$&half cross=8 from=$&toggle_start to=$&toggle_stop > /dev/null
+  meas tran held_max max v(q_{$flop}) from=$&toggle_stop to=$&hold_stop > /dev/null
+  if eighth < 0 | held_max > half
+    echo "flop_energy: Q of $flop did not toggle eight times and then hold low"
+    let failed = 1
+  end
+  let {$flop}_q_toggled_at_ns = eighth * 1e9
+  let {$flop}_hold_q_max_v = held_max
+end
+
+* Figures in fJ per cycle, and each of ours over the kit flop
+foreach flop sdfrq_dr cdfrq edfsq
+  let {$flop}_toggle_ratio = {$flop}_toggle_fj / dfrbp_toggle_fj
+  let {$flop}_hold_ratio = {$flop}_hold_fj / dfrbp_hold_fj
+end
 if failed = 0
-  print cdfrq_toggle_vdd_fj cdfrq_toggle_clock_fj cdfrq_toggle_data_fj cdfrq_toggle_fj
-  print dfrbp_toggle_vdd_fj dfrbp_toggle_clock_fj dfrbp_toggle_data_fj dfrbp_toggle_fj
-  print cdfrq_hold_vdd_fj cdfrq_hold_clock_fj cdfrq_hold_fj
-  print dfrbp_hold_vdd_fj dfrbp_hold_clock_fj dfrbp_hold_fj
-  print toggle_ratio hold_ratio
-  print cdfrq_q_toggled_at_ns dfrbp_q_toggled_at_ns cdfrq_hold_q_max_v dfrbp_hold_q_max_v
+  foreach flop sdfrq_dr cdfrq edfsq dfrbp
+    print {$flop}_toggle_vdd_fj {$flop}_toggle_clock_fj {$flop}_toggle_data_fj {$flop}_toggle_fj
+    print {$flop}_hold_vdd_fj {$flop}_hold_clock_fj {$flop}_hold_data_fj {$flop}_hold_fj
+    print {$flop}_q_toggled_at_ns {$flop}_hold_q_max_v
+  end
+  foreach flop sdfrq_dr cdfrq edfsq
+    print {$flop}_toggle_ratio {$flop}_hold_ratio
+  end
 else
-  echo "flop_energy: a Q did not toggle eight times and then hold low, so no figure is printed"
+  echo "flop_energy: no figure is printed"
 end
 .endc
 .end
