@@ -98,7 +98,6 @@ MACRO ec_edfsq
         RECT 12.580 0.450 12.840 0.610 ;
         RECT 12.630 0.220 12.790 0.450 ;
         RECT 0.970 0.220 1.130 0.660 ;
-        RECT 2.000 0.220 2.160 0.660 ;
         RECT 3.830 0.220 3.990 0.660 ;
         RECT 7.400 0.220 7.560 0.660 ;
         RECT 8.950 0.220 9.110 0.710 ;
@@ -106,6 +105,7 @@ MACRO ec_edfsq
         RECT 9.980 0.220 10.140 0.810 ;
         RECT 14.790 0.220 14.950 0.810 ;
         RECT 0.000 -0.220 17.280 0.220 ;
+        RECT 2.000 0.220 2.160 1.010 ;
         RECT 0.380 0.220 0.540 1.160 ;
     END
   END VSS
@@ -119,9 +119,9 @@ MACRO ec_edfsq
         RECT 1.490 3.945 1.650 4.640 ;
         RECT 1.465 3.635 1.675 3.945 ;
         RECT 1.490 2.440 1.650 3.635 ;
-        RECT 2.520 3.085 2.680 4.340 ;
+        RECT 2.520 3.085 2.680 4.415 ;
         RECT 2.495 2.775 2.705 3.085 ;
-        RECT 2.520 0.550 2.680 2.775 ;
+        RECT 2.520 0.750 2.680 2.775 ;
         RECT 3.260 0.400 3.420 4.640 ;
         RECT 3.420 2.520 5.530 2.680 ;
         RECT 3.620 2.970 5.045 3.130 ;
