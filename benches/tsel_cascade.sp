@@ -1,4 +1,5 @@
-* tsel_cascade: tsel_pbuf, tsel_nbuf, tsel_pbuf under a ramped PHI, sequence 01110111
+* tsel_cascade: tsel_pbuf, tsel_nbuf, tsel_pbuf under a ramped PHI, sequence 01110111, and tsel_pao21,
+* tsel_nbuf, tsel_pbuf over the eight input vectors
 
 .param period=10n edge=50p
 
@@ -14,7 +15,25 @@ va a 0 pwl(0 0 {period/2} 0 {period/2+edge} {vdd} {3.5*period} {vdd} {3.5*period
 van an 0 pwl(0 {vdd} {period/2} {vdd} {period/2+edge} 0 {3.5*period} 0 {3.5*period+edge} {vdd}
 + {4.5*period} {vdd} {4.5*period+edge} 0)
 
-* Cascade, 15 fF on every output
+* Inputs of tsel_pao21: (A, B, C) takes each of the eight vectors once, 000 101 100 010 001 111 011 110,
+* so that Y = A C + B reads 01010111
+via ia 0 pwl(0 0 {0.5*period} 0 {0.5*period+edge} {vdd} {2.5*period} {vdd} {2.5*period+edge} 0
++ {4.5*period} 0 {4.5*period+edge} {vdd} {5.5*period} {vdd} {5.5*period+edge} 0
++ {6.5*period} 0 {6.5*period+edge} {vdd})
+vian ian 0 pwl(0 {vdd} {0.5*period} {vdd} {0.5*period+edge} 0
++ {2.5*period} 0 {2.5*period+edge} {vdd} {4.5*period} {vdd} {4.5*period+edge} 0
++ {5.5*period} 0 {5.5*period+edge} {vdd} {6.5*period} {vdd} {6.5*period+edge} 0)
+vib ib 0 pwl(0 0 {2.5*period} 0 {2.5*period+edge} {vdd} {3.5*period} {vdd} {3.5*period+edge} 0
++ {4.5*period} 0 {4.5*period+edge} {vdd})
+vibn ibn 0 pwl(0 {vdd} {2.5*period} {vdd} {2.5*period+edge} 0
++ {3.5*period} 0 {3.5*period+edge} {vdd} {4.5*period} {vdd} {4.5*period+edge} 0)
+vic ic 0 pwl(0 0 {0.5*period} 0 {0.5*period+edge} {vdd} {1.5*period} {vdd} {1.5*period+edge} 0
++ {3.5*period} 0 {3.5*period+edge} {vdd} {6.5*period} {vdd} {6.5*period+edge} 0)
+vicn icn 0 pwl(0 {vdd} {0.5*period} {vdd} {0.5*period+edge} 0
++ {1.5*period} 0 {1.5*period+edge} {vdd} {3.5*period} {vdd} {3.5*period+edge} 0
++ {6.5*period} 0 {6.5*period+edge} {vdd})
+
+* Cascades, 15 fF on every output
 x1 vdd 0 phi pref a an p1 p1n tsel_pbuf
 x2 vdd 0 phi nref p1 p1n n2 n2n tsel_nbuf
 x3 vdd 0 phi pref n2 n2n p3 p3n tsel_pbuf
@@ -24,6 +43,15 @@ c2 n2 0 15f
 c2n n2n 0 15f
 c3 p3 0 15f
 c3n p3n 0 15f
+x4 vdd 0 phi pref ia ian ib ibn ic icn p4 p4n tsel_pao21
+x5 vdd 0 phi nref p4 p4n n5 n5n tsel_nbuf
+x6 vdd 0 phi pref n5 n5n p6 p6n tsel_pbuf
+c4 p4 0 15f
+c4n p4n 0 15f
+c5 n5 0 15f
+c5n n5n 0 15f
+c6 p6 0 15f
+c6n p6n 0 15f
 
 .control
 tran 10p 90n
@@ -31,15 +59,19 @@ tran 10p 90n
 * Each stage is read in its hold phase: P at the end of the crest, N at the end of the trough
 * A bit reads right when the true rail is above vdd/2 and the complement below it
 compose bits values 0 1 1 1 0 1 1 1
+compose sums values 0 1 0 1 0 1 1 1
 let period = 10n
 let half = v(vdd)[0] / 2
 let wrong_bits = 0
 let worst_margin = 10
 let k = 0
 while k < 8
-  let want = bits[k]
   let stage = 0
-  while stage < 3
+  while stage < 6
+    let want = bits[k]
+    if stage > 2
+      let want = sums[k]
+    end
     if stage = 0
       let at = (k + 0.7) * period
       meas tran high find v(p1) at=$&at
@@ -54,6 +86,21 @@ while k < 8
       let at = (k + 1.7) * period
       meas tran high find v(p3) at=$&at
       meas tran low find v(p3n) at=$&at
+    end
+    if stage = 3
+      let at = (k + 0.7) * period
+      meas tran high find v(p4) at=$&at
+      meas tran low find v(p4n) at=$&at
+    end
+    if stage = 4
+      let at = (k + 1.2) * period
+      meas tran high find v(n5) at=$&at
+      meas tran low find v(n5n) at=$&at
+    end
+    if stage = 5
+      let at = (k + 1.7) * period
+      meas tran high find v(p6) at=$&at
+      meas tran low find v(p6n) at=$&at
     end
     let sense = 2 * want - 1
     let margin = (high - half) * sense
