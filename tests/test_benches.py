@@ -41,17 +41,26 @@ def test_missing_netlist_fails(tmp_path, deck):
         run_deck(BENCHES / deck, CASES / "absent.spice", 1.2, tmp_path)
 
 
-# tsel_cascade: a stand-in that copies its input at once reads the next bit in every
-# hold phase; over 01110111 that is wrong at 3 bits in each of the three stages
+# tsel_cascade: a stand-in that follows its inputs at once reads a later bit in every hold
+# phase, the next one in the first two stages (read at k + 0.7 and k + 1.2 periods) and the
+# one after in the third (k + 1.7). Over 01110111 that is wrong at 3 bits in each stage; over
+# tsel_pao21's 01010111 at 5, 5 and 1: 9 + 11
 def test_cascade_counts_wrong_bits(tmp_path):
     figures = run_deck(BENCHES / "tsel_cascade.sp", CASES / "cascade_wire.spice", 1.2, tmp_path)
-    assert figures["wrong_bits"] == 9
+    assert figures["wrong_bits"] == 20
 
 
 def test_cascade_ideal_stages(tmp_path):
     figures = run_deck(BENCHES / "tsel_cascade.sp", CASES / "cascade_delay.spice", 1.2, tmp_path)
     assert figures["wrong_bits"] == 0
     assert figures["worst_margin_mv"] == pytest.approx(600, abs=5)
+
+
+def test_cascade_catches_a_and_b_swapped(tmp_path):
+    # Y = B C + A differs from A C + B at vectors 100 and 010 (bits 2 and 3), in all three stages
+    figures = run_deck(BENCHES / "tsel_cascade.sp", CASES / "cascade_delay.spice", 1.2, tmp_path,
+                       ".param ab_swap=1")
+    assert figures["wrong_bits"] == 6
 
 
 @pytest.mark.parametrize("params", [".param true_scale=0.9", ".param complement_scale=0.9"])
@@ -63,8 +72,10 @@ def test_cascade_worst_margin_either_rail(tmp_path, params):
 
 
 @pytest.mark.parametrize("scale, wrong", [
-    (0.5, 18),   # the first stage's true rail sits exactly at vdd/2, so every one reads wrong
-    (0.79, 6),   # only the third stage falls below vdd/2 (0.79^3 * 1.2 V = 0.592 V)
+    # the first stage's true rail sits exactly at vdd/2, so every 1 reads wrong in every stage:
+    # six of 01110111 and five of 01010111, three stages each
+    (0.5, 33),
+    (0.79, 11),  # only the third stage falls below vdd/2 (0.79^3 * 1.2 V = 0.592 V)
     (0.80, 0),   # 0.80^3 * 1.2 V = 0.614 V
 ])
 def test_cascade_margin_limit(tmp_path, scale, wrong):

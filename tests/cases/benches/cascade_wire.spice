@@ -1,4 +1,4 @@
-* test stand-ins for the TSEL buffers: outputs follow the inputs with no hold
+* test stand-ins for the TSEL gates: outputs follow the inputs with no hold
 .subckt tsel_pbuf VDD VSS PHI PREF A AN Y YN
 by Y 0 v=v(A)
 byn YN 0 v=v(AN)
@@ -7,3 +7,7 @@ byn YN 0 v=v(AN)
 by Y 0 v=v(A)
 byn YN 0 v=v(AN)
 .ends tsel_nbuf
+.subckt tsel_pao21 VDD VSS PHI PREF A AN B BN C CN Y YN
+by Y 0 v=max(min(v(A),v(C)),v(B))
+byn YN 0 v=min(v(BN),max(v(AN),v(CN)))
+.ends tsel_pao21
