@@ -1,5 +1,6 @@
 // pipe: four bits launched by a scan chain of ec_sdfrq_dr, carried through a
-// TSEL P, N, P pipeline and captured by ec_cdfrq. VN is high while Q is not
+// TSEL P, N, P pipeline and captured by ec_cdfrq. Bit 0's first stage is a
+// tsel_pao21, so Q[0] carries D[0] D[2] + D[1]. VN is high while Q is not
 // valid: after reset, and after an edge enabled by DE with SE high.
 module pipe (CK, PHI, RN, SE, SI, DE, D, Q, SO, VN);
   input CK, PHI, RN, SE, SI, DE;
@@ -18,7 +19,8 @@ module pipe (CK, PHI, RN, SE, SI, DE, D, Q, SO, VN);
   ec_sdfrq_dr launch_3 (.CK(CK), .D(D[3]), .SI(launch[2]), .SE(SE), .RN(RN), .Q(SO), .QN(launch_n[3]));
 
   // TSEL stages; the last launch flop's Q is also the scan output
-  tsel_pbuf stage1_0 (.PHI(PHI), .A(launch[0]), .AN(launch_n[0]), .Y(stage1[0]), .YN(stage1_n[0]));
+  tsel_pao21 stage1_0 (.PHI(PHI), .A(launch[0]), .AN(launch_n[0]), .B(launch[1]), .BN(launch_n[1]),
+                      .C(launch[2]), .CN(launch_n[2]), .Y(stage1[0]), .YN(stage1_n[0]));
   tsel_pbuf stage1_1 (.PHI(PHI), .A(launch[1]), .AN(launch_n[1]), .Y(stage1[1]), .YN(stage1_n[1]));
   tsel_pbuf stage1_2 (.PHI(PHI), .A(launch[2]), .AN(launch_n[2]), .Y(stage1[2]), .YN(stage1_n[2]));
   tsel_pbuf stage1_3 (.PHI(PHI), .A(SO), .AN(launch_n[3]), .Y(stage1[3]), .YN(stage1_n[3]));
