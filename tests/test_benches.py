@@ -9,10 +9,10 @@ BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"
 
 
-def run_deck(deck, netlist, vdd, folder, params=""):
-    """Figures printed by a bench deck run on a stand-in netlist, as signoff would feed it."""
+def run_ngspice(deck, netlist, vdd, folder, params="", vpref=1.05, vnref=0.15):
+    """ngspice's output for a bench deck run on a stand-in netlist, as signoff would feed it."""
     text = deck.read_text()
-    for name, value in (("vdd", vdd), ("vpref", 1.05), ("vnref", 0.15)):
+    for name, value in (("vdd", vdd), ("vpref", vpref), ("vnref", vnref)):
         text = text.replace(f"{{{name}}}", str(value))
     title, body = text.split("\n", 1)
     path = folder / "deck.sp"
@@ -20,8 +20,16 @@ def run_deck(deck, netlist, vdd, folder, params=""):
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
     if run.returncode:
         raise RuntimeError(f"ngspice failed on {path}: {run.stderr[-500:]}")
-    figures = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", run.stdout))
-    return {name: float(value) for name, value in figures.items()}
+    return run.stdout
+
+
+def figures_of(output):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", output)}
+
+
+def run_deck(deck, netlist, vdd, folder, params="", vpref=1.05, vnref=0.15):
+    """Figures printed by a bench deck run on a stand-in netlist."""
+    return figures_of(run_ngspice(deck, netlist, vdd, folder, params, vpref, vnref))
 
 
 def test_tap_leakage_against_hand_calculation(tmp_path):
