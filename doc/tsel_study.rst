@@ -243,8 +243,9 @@ The locked row tsel_hold_energy bounds the constant-data figure at 1 fJ per
 cycle for every TSEL gate, worst over every legal held input vector (100 MHz,
 15 fF per output). An enable gated by one input only serves the buffers. In
 tsel_pao21 and tsel_nxor2 each output's enable will be a copy of the other
-output's function block. The row's bench comes with tsel_pao21, and until
-then the row stands in ``signoff/pending``.
+output's function block. The row's bench is tsel_hold, described below. It
+is not in the sign-off configuration yet, because tsel_pao21 has no layout
+and is not in the library, so the row still stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -271,6 +272,150 @@ Runs: ``benches/study/tsel_latch_enable.sp`` (with enables) and
 PHI, the reference and VDD, 2026-12-19. The cell notes give 119 and 159 fJ
 for the two toggling cases without enables. The deck as it stands gives 117
 and 161 fJ, and the other six figures agree with the notes.
+
+Held inputs
+-----------
+
+The tsel_hold bench (``benches/tsel_hold.sp``) holds every TSEL gate at every
+legal input vector: tsel_pbuf and tsel_nbuf at A = 0 and 1, and tsel_pao21 at
+all eight (A, B, C), twelve instances in all. Each instance has its own PHI,
+reference and VDD sources and 15 fF on each output, so each energy is its own.
+Inputs are dual rail at the levels that drive them in a cascade (P gates at
+vnref or vdd, N gates at 0 or vpref). The figure is the net energy per cycle
+drawn from PHI, the reference and VDD together, positive when drawn from the
+sources, averaged over cycles 2 to 5 of a six-cycle run at 100 MHz.
+worst_energy_fj is the largest of the twelve.
+
+A P instance's PHI starts in the trough and an N instance's at the crest, so
+every gate starts transparent. We do this because some nodes float in the
+hold and are recharged through a switch in subthreshold. In tsel_nbuf at A = 0
+the node between F2 and S2 is one. Started in the trough, the N buffer's VDD
+share then falls only as 1/t (0.066 fJ in cycle 1, 0.007 fJ in cycle 11), and
+its figure depends on the run's length. Started at the crest, the operating
+point sets such nodes, and from cycle 2 on no instance's energy changes by
+more than 0.001 fJ from one cycle to the next at either corner. The slowest
+is tsel_pao21 at A = 1 and B = 0 at slow, which still falls by up to 0.001 fJ
+per cycle, so its figure is about 0.001 fJ above its value in cycle 7.
+
+Before it prints a figure, the bench reads both outputs of every instance in
+the crest and in the trough of the last cycle against the output levels of
+the sign-off configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Highest 0 (V)
+     - Lowest 1 (V)
+   * - P gates
+     - 0.12
+     - vpref - 0.1
+   * - N gates
+     - vnref + 0.1
+     - vdd - 0.12
+
+If any output misses its level, it prints no figure and names the instance
+and the phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance (fJ per cycle)
+     - typ, schematic
+     - slow, schematic
+     - typ, extracted
+     - slow, extracted
+   * - tsel_pbuf, A = 0
+     - 0.065
+     - 0.076
+     - 0.034
+     - 0.041
+   * - tsel_pbuf, A = 1
+     - 0.065
+     - 0.076
+     - 0.034
+     - 0.041
+   * - tsel_nbuf, A = 0
+     - 0.076
+     - 0.085
+     - 0.048
+     - 0.053
+   * - tsel_nbuf, A = 1
+     - 0.076
+     - 0.085
+     - 0.049
+     - 0.053
+   * - tsel_pao21, (A, B, C) = 000
+     - 0.112
+     - 0.135
+     - 0.112
+     - 0.135
+   * - tsel_pao21, 001
+     - 0.243
+     - 0.295
+     - 0.242
+     - 0.295
+   * - tsel_pao21, 010
+     - 0.355
+     - 0.431
+     - 0.354
+     - 0.431
+   * - tsel_pao21, 011
+     - 0.329
+     - 0.400
+     - 0.328
+     - 0.400
+   * - tsel_pao21, 100
+     - 0.113
+     - 0.139
+     - 0.113
+     - 0.139
+   * - tsel_pao21, 101
+     - 0.130
+     - 0.159
+     - 0.130
+     - 0.159
+   * - tsel_pao21, 110
+     - 0.329
+     - 0.400
+     - 0.328
+     - 0.400
+   * - tsel_pao21, 111
+     - 0.127
+     - 0.151
+     - 0.126
+     - 0.151
+   * - worst_energy_fj
+     - 0.355
+     - 0.431
+     - 0.354
+     - 0.431
+
+tsel_pao21 has no layout, so it is its schematic in every column. The
+extracted runs include it through ``benches/study/tsel_hold_pao21.sp``, with
+a configuration that includes the sign-off configuration and adds the bench
+with that deck (``signoff sim CONFIG tsel_hold``). The schematic columns are
+plain ngspice runs with the kit's models and start-up file and one thread.
+
+Almost all of the energy is drawn from PHI. In tsel_pbuf at A = 1 at typ,
+PHI gives 0.0659 fJ per cycle, PREF -0.0002 fJ and VDD -0.0005 fJ. The
+tsel_pao21 vectors with B = 1 and A and C not both 1 (010, 011 and 110) take
+the most, and so does 001. We have not traced where that energy goes, nor
+why the extracted buffers take about half of their schematic figure.
+
+The step is 5 ps. At typ, a run at 1 ps with reltol 1e-4 gives every figure
+within 0.001 fJ of it. Two things of the integration are worth knowing. First, the
+measure's integral uses Simpson's rules where steps are equal, and differs
+from a trapezoid over the same samples by about 0.1% (tsel_pbuf at A = 1:
+0.06519 fJ from the bench against 0.06525 fJ from the source currents written
+with wrdata and integrated in Python). Second, the sample at each crest
+corner carries the current from before the corner, so a capacitor on PHI
+nets about 0.3 aJ per fF per cycle at this step rather than 0.
+
+Runs: the schematic columns at both corners with the locked references, and
+the extracted columns from ``signoff sim`` with the configuration above,
+2026-12-20. ``signoff sim`` with ``--schematic`` on the same configuration
+gives the schematic columns to the last printed digit.
 
 Findings
 --------
