@@ -325,3 +325,68 @@ def groups(node, kind):
 
 def floats(text):
     return [float(value) for value in text.replace(",", " ").split()]
+
+
+# Boolean functions: the subset the writers use
+
+_WORD = re.compile(r"[A-Za-z_]\w*|\S")
+
+
+def expression_pins(text):
+    return [word for word in _WORD.findall(text) if word[0].isalpha() or word[0] == "_"]
+
+
+def evaluate(text, values):
+    """A function of pins with !, &, ^, | and parentheses, at {pin: bool}."""
+    words = _WORD.findall(text)
+    position = 0
+
+    def peek():
+        return words[position] if position < len(words) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return words[position - 1]
+
+    def either():
+        value = exclusive()
+        while peek() == "|":
+            take()
+            value = exclusive() or value
+        return value
+
+    def exclusive():
+        value = both()
+        while peek() == "^":
+            take()
+            value = both() != value
+        return value
+
+    def both():
+        value = single()
+        while peek() == "&":
+            take()
+            value = single() and value
+        return value
+
+    def single():
+        word = take() if peek() else None
+        if word == "!":
+            return not single()
+        if word == "(":
+            value = either()
+            closing = take() if peek() else None
+            if closing != ")":
+                raise LibertyError(f"'{text}': unbalanced parentheses")
+            return value
+        if word and (word[0].isalpha() or word[0] == "_"):
+            if word not in values:
+                raise LibertyError(f"'{text}': no value for {word}")
+            return bool(values[word])
+        raise LibertyError(f"'{text}': unexpected {word or 'end'}")
+
+    value = either()
+    if position != len(words):
+        raise LibertyError(f"'{text}': unexpected {words[position]}")
+    return value

@@ -42,6 +42,27 @@ def _timings(pin, related, timing_type=None):
     return found
 
 
+def state_expression(data, inputs, name):
+    """A latch's data_in as a Verilog expression. A term such as !AN beside A only restates the legal inputs, so
+    it is left out and the model follows the true pins."""
+    if not re.fullmatch(r"[\w\s!&|^()]+", data):
+        raise VerilogError(f"{name}: data_in '{data}' uses an operator the model does not take")
+    unknown = [pin for pin in lib.expression_pins(data) if pin not in inputs]
+    if unknown:
+        raise VerilogError(f"{name}: data_in '{data}' names {', '.join(unknown)}, which is no input")
+    terms, depth, start = [], 0, 0
+    for position, character in enumerate(data):
+        depth += {"(": 1, ")": -1}.get(character, 0)
+        if depth == 0 and character in "|^":
+            return data.strip()
+        if depth == 0 and character == "&":
+            terms.append(data[start:position].strip())
+            start = position + 1
+    terms.append(data[start:].strip())
+    kept = [term for term in terms if not (term.startswith("!") and term[1:].endswith("N") and term[1:-1] in terms)]
+    return " & ".join(kept)
+
+
 def latch_model(cell):
     name = cell["name"]
     latches = lib.groups(cell, "latch")
@@ -59,8 +80,9 @@ def latch_model(cell):
     data_pins = [pin for pin in inputs if pin != clock]
     if clock not in pins or not data_pins:
         raise VerilogError(f"{name}: the latch's enable {enable} is not an input")
-    # The complement input is redundant under the legal inputs, so the model follows the true data pin
-    true_data = data.split("&")[0].strip()
+    expression = state_expression(data, data_pins, name)
+    true_pins = [pin for pin in data_pins if pin in lib.expression_pins(expression)]
+    source = expression if true_pins == [expression] else f"({expression})"
 
     opening = "negedge" if transparent_low else "posedge"
     closing = "posedge" if transparent_low else "negedge"
@@ -81,7 +103,7 @@ def latch_model(cell):
         where = f"{name} {clock} to {output['name']}"
         rise, fall = (nominal(timings[0], table, where) for table in ("cell_rise", "cell_fall"))
         sense = "+:" if positive else "-:"
-        paths.append(f"    ({opening} {clock} => ({output['name']} {sense} {true_data})) = ({rise:.4g}, {fall:.4g});")
+        paths.append(f"    ({opening} {clock} => ({output['name']} {sense} {source})) = ({rise:.4g}, {fall:.4g});")
     checks = []
     closing_edge = "rising" if transparent_low else "falling"
     for pin in data_pins:
@@ -109,9 +131,9 @@ def latch_model(cell):
         f"  input {', '.join(data_pins + [clock])};",
         "  reg state;",
         "",
-        f"  always @({clock} or {true_data})",
+        f"  always @({' or '.join([clock, *true_pins])})",
         f"    if ({'!' if transparent_low else ''}{clock})",
-        f"      state = {true_data};",
+        f"      state = {expression};",
     ]
     return _finish(lines, assigns, paths, checks)
 

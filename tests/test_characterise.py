@@ -7,7 +7,7 @@ from ecotone.characterise.ngspice import (Deck, Pool, SpiceError, check_log, gro
                                          read_wave)
 from ecotone.liberty import Corner
 
-from test_liberty import SETTINGS, TYPICAL, p_cell
+from test_liberty import SETTINGS, TYPICAL, p_cell, pao21_cell
 
 CASES = run.ROOT / "tests" / "cases" / "characterise"
 
@@ -104,7 +104,7 @@ def _hold_run(cell, glitch):
     y = np.full_like(time, swing)
     y[(time > 6e-9) & (time < 6.5e-9)] -= glitch * swing
     wave = {"time": time, "v(y)": y, "v(yn)": np.zeros_like(time)}
-    facts = {"point": (0, 0, False), "offset": 0.0, "judge": 11e-9, "change": 5e-9}
+    facts = {"point": (0, 0, False, "A", ()), "offset": 0.0, "judge": 11e-9, "change": 5e-9, "want": True}
     return latch.Run("hold", {}, {}, 12e-9, facts), wave
 
 
@@ -139,6 +139,80 @@ def test_data_arc_loads_one_output_at_a_time():
     runs = latch.data_arc_runs(cell, TYPICAL, "case")
     assert len(runs) == len(latch.DATA_SLEWS) * len(latch.LOADS) * 2 * 2
     assert all(len(item.loads) == 1 and item.facts["output"] in item.loads for item in runs)
+
+
+# Gates of several input pairs
+
+def test_deciding_side_states_of_and_or():
+    cell = pao21_cell()
+    # A decides only with C high and B low, B wherever A C is 0, C only with A high and B low
+    states = {pin: [latch.label(side) for side in latch.deciding_states(cell, pin)] for pin in cell.pairs}
+    assert states == {"A": ["!B&C"], "B": ["!A&!C", "!A&C", "A&!C"], "C": ["A&!B"]}
+    assert [latch.sense(cell, pin) for pin in cell.pairs] == ["positive_unate"] * 3
+    assert len(latch.data_arc_runs(cell, TYPICAL, "case")) == 5 * len(latch.DATA_SLEWS) * len(latch.LOADS) * 2 * 2
+
+
+def test_exclusive_or_is_non_unate(monkeypatch):
+    monkeypatch.setitem(latch.LATCHES, "tsel_pao21", {"inputs": {"A": "AN", "B": "BN"},
+                                                      "function": lambda v: v["A"] != v["B"], "text": "A ^ B"})
+    cell = latch._shape("tsel_pao21", SETTINGS.cells["tsel_pao21"].ports)
+    assert [latch.label(side) for side in latch.deciding_states(cell, "A")] == ["!B", "B"]
+    assert latch.sense(cell, "A") == "non_unate"
+    assert latch.prior_vector(cell, {"A": True, "B": True}) == {"A": False, "B": True}
+
+
+def test_slowest_side_state_of_each_entry_in_both_orders():
+    key = ("B", 0, 0, True, "Y")
+    for first, second in (((1e-10, 0, 0), (2e-10, 0, 0)), ((2e-10, 0, 0), (1e-10, 0, 0))):
+        picked = run.slowest_by_pin({key: {"!A&!C": first, "A&!C": second}})
+        assert picked == {"B": {(0, 0, True, "Y"): (2e-10, 0, 0)}}
+    assert run.greatest_by_pin({("A", 0, 0, True): {"!B&C": -2e-10, "B": -1e-10}}) == {"A": {(0, 0, True): -1e-10}}
+    with pytest.raises(MeasureError, match="no side state was measured"):
+        run.slowest_by_pin({key: {}})
+
+
+@pytest.mark.parametrize("entry, message", [
+    (None, "tsel_pao21: no entry in latch.LATCHES"),
+    ({"inputs": {"A": "AN"}, "text": "A"}, "entry has no function"),
+    ({"inputs": {"A": "AN", "D": "DN"}, "function": lambda v: v["A"], "text": "A"}, "D, DN not among the ports"),
+    ({"inputs": {"A": "AN", "B": "BN", "C": "CN"}, "function": lambda v: v["A"] and v["D"], "text": "A"},
+     "at A&!B&!C: the function fails .*KeyError"),
+    ({"inputs": {"A": "AN", "B": "BN", "C": "CN"}, "function": lambda v: None, "text": "A"},
+     "gives None, not a logic level"),
+    ({"inputs": {"A": "AN", "B": "BN", "C": "CN"}, "function": lambda v: (v["A"] and v["C"]) or v["B"],
+      "text": "(A & B) | C"}, "at !A&!B&C: '\\(A & B\\) \\| C' gives 1 and the function 0"),
+    ({"inputs": {"A": "AN", "B": "BN", "C": "CN"}, "function": lambda v: (v["A"] and v["C"]) or v["B"],
+      "text": "(A & C | B"}, "unbalanced parentheses"),
+    ({"inputs": {"A": "AN", "B": "BN", "C": "CN"}, "function": lambda v: v["A"] or v["B"], "text": "A | B"},
+     "the function never depends on C"),
+])
+def test_garbled_or_missing_function_fails(monkeypatch, entry, message):
+    if entry is None:
+        monkeypatch.delitem(latch.LATCHES, "tsel_pao21")
+    else:
+        monkeypatch.setitem(latch.LATCHES, "tsel_pao21", entry)
+    with pytest.raises(config.ConfigError, match=message):
+        pao21_cell()
+
+
+def test_gate_decks_hold_every_pair():
+    cell = pao21_cell()
+    runs = latch.enable_arc_runs(cell, TYPICAL, "case", {True: [{"A": True, "B": True, "C": True}], False: []})
+    # 111 opens after 001, the nearest vector with Y low, so A and B change while closed
+    assert {pin for pin, points in runs[0].sources.items() if len(points) > 1} == {"PHI", "A", "AN", "B", "BN"}
+    deck = latch.transient_deck(cell, TYPICAL, "case", runs[:1])
+    assert "xdut vdd vss phi pref a an b bn c cn y yn tsel_pao21" in deck.text
+    assert all(f"alter @v{pin}[pwl]" in deck.text for pin in ("a", "an", "b", "bn", "c", "cn"))
+    assert runs[0].name == "case.enable.0.0.rise.Y.A1B1C1"
+
+
+def test_leakage_states_of_a_gate():
+    states = latch.leakage_states(pao21_cell())
+    assert len(states) == 12
+    assert states[0][0] == "!PHI&!A&AN&!B&BN&!C&CN"
+    assert [when for when, clock_open, _, _ in states if not clock_open] == [
+        "PHI&!A&AN&!B&BN&!C&CN&!IQ", "PHI&!A&AN&!B&BN&!C&CN&IQ", "PHI&!A&AN&B&!BN&!C&CN&!IQ",
+        "PHI&!A&AN&B&!BN&!C&CN&IQ"]
 
 
 # ngspice output

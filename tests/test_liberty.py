@@ -18,27 +18,31 @@ def n_cell():
     return latch.tsel_cell("tsel_nbuf", SETTINGS, TYPICAL, 24.192, str(NETLISTS / "tsel_nbuf.spice"))
 
 
+def pao21_cell():
+    return latch.tsel_cell("tsel_pao21", SETTINGS, TYPICAL, 30.0, "tsel_pao21.spice")
+
+
 def _figures(index):
-    """Made-up arcs whose delay tells the slew, load and edge apart."""
-    return {(i, j, rising): {output: (1e-10 * (i + 1) + 1e-11 * j + (1e-12 if rising else 0), 2e-10, 1e-14)
-                             for output in ("Y", "YN")}
-            for i in range(len(index)) for j in range(len(latch.LOADS)) for rising in (True, False)}
+    """Made-up arcs whose delay tells the slew, load and edge apart: Y's rise and YN's fall add 1 ps."""
+    return {(i, j, rising, output): (1e-10 * (i + 1) + 1e-11 * j + (1e-12 if rising == (output == "Y") else 0),
+                                     2e-10, 1e-14)
+            for i in range(len(index)) for j in range(len(latch.LOADS)) for rising in (True, False)
+            for output in ("Y", "YN")}
 
 
-def _constraints():
-    return {kind: {(i, j, rising): (1e-10 if kind == "setup" else -1e-10) * (2 if rising else 1)
-                   for i in range(len(latch.CLOCK_SLEWS)) for j in range(len(latch.CONSTRAINT_DATA_SLEWS))
-                   for rising in (True, False)} for kind in ("setup", "hold")}
-
-
-def _passive():
-    return {pin: {slew: {True: 1e-16, False: 2e-16} for slew in range(3)} for pin in ("A", "PHI")}
+def _constraints(cell):
+    table = {(i, j, rising): 2e-10 if rising else 1e-10 for i in range(len(latch.CLOCK_SLEWS))
+             for j in range(len(latch.CONSTRAINT_DATA_SLEWS)) for rising in (True, False)}
+    return {kind: {pin: {key: value * (1 if kind == "setup" else -1) for key, value in table.items()}
+                   for pin in cell.pairs} for kind in ("setup", "hold")}
 
 
 def liberty_cell(cell):
-    return latch.liberty_cell(cell, _figures(latch.DATA_SLEWS), _figures(latch.CLOCK_SLEWS), _constraints(),
-                              {"A": 0.0027, "AN": 0.003, "PHI": 0.0035}, {"!PHI&A&!AN": 18.0, "PHI&A&!AN&IQ": 88.0},
-                              _passive())
+    passive = {pin: {slew: {True: 1e-16, False: 2e-16} for slew in range(3)} for pin in (cell.clock, *cell.pairs)}
+    capacitances = {pin: 0.003 for pin in cell.inputs}
+    leakages = {"!PHI&A&!AN": 18.0, "PHI&A&!AN&IQ": 88.0}
+    return latch.liberty_cell(cell, {pin: _figures(latch.DATA_SLEWS) for pin in cell.pairs},
+                              _figures(latch.CLOCK_SLEWS), _constraints(cell), capacitances, leakages, passive)
 
 
 def parsed(cells):
@@ -86,6 +90,45 @@ def test_senses_and_edges():
     setup, = [group for group in lib.groups(pins["AN"], "timing") if group["attrs"]["timing_type"] == "setup_rising"]
     rise, = [table for table in setup["groups"] if table["type"] == "rise_constraint"]
     assert lib.floats(rise["attrs"]["values"][0][0])[0] == pytest.approx(0.1)
+
+
+def test_groups_of_a_three_input_gate():
+    cells, _ = parsed([liberty_cell(pao21_cell())])
+    cell = cells["tsel_pao21"]
+    latch_group, = lib.groups(cell, "latch")
+    assert latch_group["attrs"] == {"enable": "!PHI", "data_in": "(A & C) | B"}
+    pins = _pins(cell)
+    assert list(pins) == ["PHI", "A", "AN", "B", "BN", "C", "CN", "Y", "YN"]
+    for output, positive in (("Y", True), ("YN", False)):
+        senses = {timing["attrs"]["related_pin"]: timing["attrs"]["timing_sense"]
+                  for timing in lib.groups(pins[output], "timing")}
+        assert senses == {pin: "positive_unate" if (pin.endswith("N") != positive) else "negative_unate"
+                          for pin in ("A", "AN", "B", "BN", "C", "CN")} | {"PHI": "non_unate"}
+    for pin in ("A", "AN", "B", "BN", "C", "CN"):
+        checks = {timing["attrs"]["timing_type"] for timing in lib.groups(pins[pin], "timing")}
+        assert checks == {"setup_rising", "hold_rising"}
+
+
+def test_verilog_of_a_three_input_gate(tmp_path):
+    _, text = parsed([liberty_cell(pao21_cell())])
+    path = tmp_path / "gate.lib"
+    path.write_text(text)
+    model = verilog.write(path, tmp_path)[0].read_text()
+    assert "module tsel_pao21 (Y, YN, A, AN, B, BN, C, CN, PHI);" in model
+    assert "  always @(PHI or A or B or C)\n    if (!PHI)\n      state = (A & C) | B;\n" in model
+    assert "(negedge PHI => (Y +: ((A & C) | B))) = (0.211, 0.21);" in model
+    assert "(negedge PHI => (YN -: ((A & C) | B)))" in model
+    assert "(BN => Y) = (0.211, 0.21);" in model
+    assert all(f"$setuphold(posedge PHI, {pin}, 0.2, -0.1);" in model for pin in ("A", "AN", "B", "BN", "C", "CN"))
+
+
+def test_verilog_of_a_foreign_data_in_fails():
+    with pytest.raises(verilog.VerilogError, match="uses an operator the model does not take"):
+        verilog.state_expression("A + B", ["A", "B"], "gate")
+    with pytest.raises(verilog.VerilogError, match="names D, which is no input"):
+        verilog.state_expression("A & D", ["A", "B"], "gate")
+    assert verilog.state_expression("A & !AN", ["A", "AN"], "gate") == "A"
+    assert verilog.state_expression("A & !AN | B", ["A", "AN", "B"], "gate") == "A & !AN | B"
 
 
 def test_reference_pins_and_voltages():

@@ -1,8 +1,10 @@
-"""Level-sensitive latches with complementary data and outputs: decks, measurements and Liberty groups."""
+"""Level-sensitive TSEL gates with dual-rail inputs and outputs: decks, measurements and Liberty groups."""
+import itertools
 from dataclasses import dataclass, field
 
 from .. import liberty as lib
 from . import measure
+from .config import ConfigError
 from .measure import MeasureError
 from .ngspice import MAX_STEP, OPTIONS, RAMP, STEP, Deck, model_lines
 
@@ -32,6 +34,15 @@ REFINE_OFFSETS = 5
 ROUNDS = 2
 
 
+# Gate functions: true input to complement, the output Y as a function of the true inputs, and its Liberty text
+LATCHES = {
+    "tsel_pbuf": {"inputs": {"A": "AN"}, "function": lambda v: v["A"], "text": "A & !AN"},
+    "tsel_nbuf": {"inputs": {"A": "AN"}, "function": lambda v: v["A"], "text": "A & !AN"},
+    "tsel_pao21": {"inputs": {"A": "AN", "B": "BN", "C": "CN"},
+                   "function": lambda v: (v["A"] and v["C"]) or v["B"], "text": "(A & C) | B"},
+}
+
+
 @dataclass
 class LatchCell:
     name: str
@@ -45,8 +56,9 @@ class LatchCell:
     output_levels: tuple
     area: float
     clock: str = "PHI"
-    data: str = "A"
-    complement: str = "AN"
+    pairs: dict = field(default_factory=lambda: {"A": "AN"})
+    function: object = lambda v: v["A"]
+    text: str = "A & !AN"
     outputs: tuple = ("Y", "YN")
     netlist: str = None
 
@@ -62,11 +74,107 @@ class LatchCell:
     def closing_edge(self):
         return "falling" if self.transparent_high else "rising"
 
+    @property
+    def inputs(self):
+        return [self.clock, *(pin for pair in self.pairs.items() for pin in pair)]
+
+    def value(self, state):
+        return bool(self.function(state))
+
+
+def vectors(cell, fixed=None):
+    """Every assignment of the true inputs that agrees with `fixed`, in the order of the pairs."""
+    fixed = fixed or {}
+    free = [pin for pin in cell.pairs if pin not in fixed]
+    found = []
+    for values in itertools.product((False, True), repeat=len(free)):
+        state = {**fixed, **dict(zip(free, values))}
+        found.append({pin: state[pin] for pin in cell.pairs})
+    return found
+
+
+def deciding_states(cell, pin):
+    """The side states of the other true inputs in which `pin` decides the output."""
+    found = []
+    for state in vectors(cell, {pin: False}):
+        side = {other: value for other, value in state.items() if other != pin}
+        if cell.value({**side, pin: False}) != cell.value({**side, pin: True}):
+            found.append(side)
+    return found
+
+
+def sense(cell, pin):
+    """positive_unate, negative_unate or non_unate from pin to Y over its deciding side states."""
+    rising = {cell.value({**side, pin: True}) for side in deciding_states(cell, pin)}
+    return {frozenset({True}): "positive_unate", frozenset({False}): "negative_unate"}.get(frozenset(rising),
+                                                                                           "non_unate")
+
+
+def first_vector(cell, level):
+    """The first input vector whose output is `level`."""
+    return next(state for state in vectors(cell) if cell.value(state) == level)
+
+
+def label(state):
+    return "&".join(pin if value else f"!{pin}" for pin, value in state.items())
+
+
+def tag(state):
+    return "".join(f"{pin}{int(value)}" for pin, value in state.items())
+
+
+def pair_label(cell, state):
+    """A vector with its complements, as a Liberty `when`: A&!AN&!B&BN."""
+    return "&".join(f"{pin}&!{complement}" if state[pin] else f"!{pin}&{complement}"
+                    for pin, complement in cell.pairs.items())
+
+
+def _shape(name, ports):
+    """The gate's entry in LATCHES, checked against its ports and its own Liberty text."""
+    entry = LATCHES.get(name)
+    if entry is None:
+        raise ConfigError(f"{name}: no entry in latch.LATCHES with its inputs and function")
+    missing = [key for key in ("inputs", "function", "text") if key not in entry]
+    if missing:
+        raise ConfigError(f"{name}: its latch.LATCHES entry has no {', '.join(missing)}")
+    pairs = entry["inputs"]
+    if not isinstance(pairs, dict) or not pairs:
+        raise ConfigError(f"{name}: the inputs of its latch.LATCHES entry are not pairs of true and complement pins")
+    absent = [pin for pair in pairs.items() for pin in pair if pin not in ports]
+    if absent:
+        raise ConfigError(f"{name}: {', '.join(absent)} not among the ports {' '.join(ports)}")
+    if not callable(entry["function"]):
+        raise ConfigError(f"{name}: the function of its latch.LATCHES entry is not callable")
+    cell = LatchCell(name, ports, False, {}, {}, (), (), (), (), 0.0, pairs=dict(pairs), function=entry["function"],
+                     text=entry["text"])
+    for state in vectors(cell):
+        where = f"{name} at {label(state)}"
+        try:
+            value = entry["function"](state)
+        except Exception as error:
+            raise ConfigError(f"{where}: the function fails ({error!r})") from error
+        if value not in (True, False):
+            raise ConfigError(f"{where}: the function gives {value!r}, not a logic level")
+        complements = {complement: not state[pin] for pin, complement in pairs.items()}
+        try:
+            written = lib.evaluate(entry["text"], {**state, **complements})
+        except lib.LibertyError as error:
+            raise ConfigError(f"{name}: {error}") from error
+        if written != bool(value):
+            raise ConfigError(f"{where}: '{entry['text']}' gives {int(written)} and the function {int(value)}")
+    for pin in pairs:
+        if not deciding_states(cell, pin):
+            raise ConfigError(f"{name}: the function never depends on {pin}")
+    return cell
+
 
 def tsel_cell(name, settings, corner, area, netlist):
-    """A TSEL buffer from the configuration: PREF makes a P gate, NREF an N gate."""
+    """A TSEL gate from the configuration: PREF makes a P gate, NREF an N gate."""
+    if name not in settings.cells:
+        raise ConfigError(f"{name} has no [[cell]] entry with its ports")
     cell_settings = settings.cells[name]
     ports = cell_settings.ports
+    shape = _shape(name, ports)
     reference = "PREF" if "PREF" in ports else "NREF"
     voltage = settings.bias(name, reference, corner)
     p_gate = reference == "PREF"
@@ -75,8 +183,10 @@ def tsel_cell(name, settings, corner, area, netlist):
                reference: "primary_power" if p_gate else "primary_ground"}
     output_pins = ("PREF", "VSS") if p_gate else ("VDD", "NREF")
     bias = {"VDD": corner.vdd, "VSS": 0.0, reference: voltage}
-    return LatchCell(name, ports, not p_gate, pg_pins, bias, rails, output_pins, settings.level(name, "A", corner),
-                     settings.level(name, "Y", corner), area, netlist=netlist)
+    first = next(iter(shape.pairs))
+    return LatchCell(name, ports, not p_gate, pg_pins, bias, rails, output_pins, settings.level(name, first, corner),
+                     settings.level(name, "Y", corner), area, pairs=shape.pairs, function=shape.function,
+                     text=shape.text, netlist=netlist)
 
 
 # Deck writing
@@ -107,7 +217,7 @@ def _header(cell, corner, title):
             lines.append(f"v{pin.lower()} {pin.lower()} 0 0")
         else:
             lines.append(f"v{pin.lower()} {pin.lower()} 0 {voltage:.6g}")
-    for pin in (cell.clock, cell.data, cell.complement):
+    for pin in cell.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
     for output in cell.outputs:
         lines.append(f"c{output.lower()} {output.lower()} 0 1f")
@@ -115,8 +225,8 @@ def _header(cell, corner, title):
 
 
 def _signals(cell):
-    nodes = [cell.clock, cell.data, cell.complement, *cell.outputs]
-    sources = [cell.clock, cell.data, cell.complement, *cell.bias]
+    nodes = [*cell.inputs, *cell.outputs]
+    sources = [*cell.inputs, *cell.bias]
     return [f"v({node.lower()})" for node in nodes] + [f"i(v{pin.lower()})" for pin in sources]
 
 
@@ -145,123 +255,186 @@ def _levels(cell, corner):
     return low, high, transparent, closed
 
 
-def _data(cell, corner, events, start_high):
-    """Data and complement waveforms from (50% time, full ramp) events, starting at `start_high`."""
+def _inputs(cell, corner, state, events=()):
+    """Every input pair from the vector `state`, with (50% time, full ramp, pin) events that each toggle a pin."""
     low, high, _, _ = _levels(cell, corner)
-    value = start_high
-    data = [(0.0, high if value else low)]
-    for middle, ramp in events:
-        before = high if value else low
-        value = not value
-        after = high if value else low
-        data += _edge(middle - ramp / 2, ramp, before, after)
-    complement = [(time, high + low - level) for time, level in data]
-    return {cell.data: data, cell.complement: complement}
+    sources = {}
+    for pin, complement in cell.pairs.items():
+        value = state[pin]
+        points = [(0.0, high if value else low)]
+        for middle, ramp, moving in events:
+            if moving != pin:
+                continue
+            before = high if value else low
+            value = not value
+            after = high if value else low
+            points += _edge(middle - ramp / 2, ramp, before, after)
+        sources[pin] = points
+        sources[complement] = [(time, high + low - level) for time, level in points]
+    return sources
 
 
-def data_arc_runs(cell, corner, prefix):
+def _suffix(cell, *parts):
+    """Run names of a single-pair gate carry no pin or side state."""
+    return "" if len(cell.pairs) == 1 else "".join(f".{part}" for part in parts)
+
+
+def data_arcs(cell):
+    """(pin, side state) of every true input in every side state where it decides the output."""
+    return [(pin, side) for pin in cell.pairs for side in deciding_states(cell, pin)]
+
+
+def full_grid(slews):
+    return [(i, j) for i in range(len(slews)) for j in range(len(LOADS))]
+
+
+def data_arc_runs(cell, corner, prefix, arcs=None, grid=None):
     """Each output loaded alone, the other one left open."""
     _, _, transparent, _ = _levels(cell, corner)
+    grid = grid or full_grid(DATA_SLEWS)
     runs = []
-    for slew_index, slew in enumerate(DATA_SLEWS):
-        ramp = slew * 1e-9 * RAMP
-        for load_index, load in enumerate(LOADS):
-            for rising in (True, False):
-                for output in cell.outputs:
-                    sources = {cell.clock: [(0.0, transparent)]}
-                    sources.update(_data(cell, corner, [(SETTLE + ramp / 2, ramp)], not rising))
-                    name = f"{prefix}.data.{slew_index}.{load_index}.{'rise' if rising else 'fall'}.{output}"
-                    runs.append(Run(name, sources, {output: load * 1e-12}, SETTLE + ramp + WINDOW,
-                                    {"slew": slew_index, "load": load_index, "rising": rising, "start": SETTLE,
-                                     "output": output}))
+    for pin, side in arcs or data_arcs(cell):
+        suffix = _suffix(cell, pin, tag(side))
+        for slew_index, slew in enumerate(DATA_SLEWS):
+            ramp = slew * 1e-9 * RAMP
+            for load_index, load in enumerate(LOADS):
+                if (slew_index, load_index) not in grid:
+                    continue
+                for rising in (True, False):
+                    for output in cell.outputs:
+                        sources = {cell.clock: [(0.0, transparent)]}
+                        sources.update(_inputs(cell, corner, {**side, pin: not rising},
+                                               [(SETTLE + ramp / 2, ramp, pin)]))
+                        output_rising = cell.value({**side, pin: rising}) == (output == cell.outputs[0])
+                        name = (f"{prefix}.data.{slew_index}.{load_index}.{'rise' if rising else 'fall'}.{output}"
+                                f"{suffix}")
+                        runs.append(Run(name, sources, {output: load * 1e-12}, SETTLE + ramp + WINDOW,
+                                        {"slew": slew_index, "load": load_index, "rising": rising, "start": SETTLE,
+                                         "output": output, "output_rising": output_rising, "pin": pin,
+                                         "state": label(side)}))
     return runs
 
 
-def enable_arc_runs(cell, corner, prefix):
+def prior_vector(cell, state):
+    """The vector nearest `state`, fewest pins first, whose output is the other level."""
+    pins = list(cell.pairs)
+    for count in range(1, len(pins) + 1):
+        for flipped in itertools.combinations(pins, count):
+            prior = {pin: state[pin] != (pin in flipped) for pin in pins}
+            if cell.value(prior) != cell.value(state):
+                return prior
+    raise MeasureError(f"{cell.name}: the output is {int(cell.value(state))} at every vector")
+
+
+def enable_states(cell):
+    """{output level: vectors}: every vector, by the level that it makes."""
+    return {level: [state for state in vectors(cell) if cell.value(state) == level] for level in (True, False)}
+
+
+def enable_arc_runs(cell, corner, prefix, states=None, grid=None):
+    """The gate closes on one vector, takes the next one while closed, and opens: `states` lists the vectors of
+    each output level."""
     _, _, transparent, closed = _levels(cell, corner)
     close_at, change_at, open_at = SETTLE, SETTLE + 2e-9, SETTLE + 4e-9
+    states = states or enable_states(cell)
+    grid = grid or full_grid(CLOCK_SLEWS)
     runs = []
     for slew_index, slew in enumerate(CLOCK_SLEWS):
         ramp = slew * 1e-9 * RAMP
         for load_index, load in enumerate(LOADS):
+            if (slew_index, load_index) not in grid:
+                continue
             for rising in (True, False):
                 for output in cell.outputs:
-                    clock = [(0.0, transparent), *_edge(close_at, FAST, transparent, closed),
-                             *_edge(open_at, ramp, closed, transparent)]
-                    sources = {cell.clock: clock}
-                    sources.update(_data(cell, corner, [(change_at, FAST)], not rising))
-                    name = f"{prefix}.enable.{slew_index}.{load_index}.{'rise' if rising else 'fall'}.{output}"
-                    runs.append(Run(name, sources, {output: load * 1e-12}, open_at + ramp + WINDOW,
-                                    {"slew": slew_index, "load": load_index, "rising": rising, "start": open_at,
-                                     "output": output}))
+                    for state in states[rising]:
+                        prior = prior_vector(cell, state)
+                        clock = [(0.0, transparent), *_edge(close_at, FAST, transparent, closed),
+                                 *_edge(open_at, ramp, closed, transparent)]
+                        sources = {cell.clock: clock}
+                        changes = [(change_at, FAST, pin) for pin in cell.pairs if prior[pin] != state[pin]]
+                        sources.update(_inputs(cell, corner, prior, changes))
+                        name = (f"{prefix}.enable.{slew_index}.{load_index}.{'rise' if rising else 'fall'}.{output}"
+                                f"{_suffix(cell, tag(state))}")
+                        runs.append(Run(name, sources, {output: load * 1e-12}, open_at + ramp + WINDOW,
+                                        {"slew": slew_index, "load": load_index, "rising": rising, "start": open_at,
+                                         "output": output, "output_rising": rising == (output == cell.outputs[0]),
+                                         "state": label(state)}))
     return runs
 
 
 def constraint_runs(cell, corner, prefix, kind, offsets_by_point):
     """Setup: data reaches its new level `offset` before the closing edge's 50% point. Hold: the data,
-    stored before the edge, leaves `offset` after it."""
+    stored before the edge, leaves `offset` after it. Points are (clock slew, data slew, rising, pin, side)."""
     _, _, transparent, closed = _levels(cell, corner)
     runs = []
-    for (clock_index, data_index, rising), offsets in offsets_by_point.items():
+    for point, offsets in offsets_by_point.items():
+        clock_index, data_index, rising, pin, side = point
+        side = dict(side)
         clock_ramp = CLOCK_SLEWS[clock_index] * 1e-9 * RAMP
         data_ramp = CONSTRAINT_DATA_SLEWS[data_index] * 1e-9 * RAMP
         middle = SETTLE + max(-SETUP_RANGE[0], SETUP_RANGE[1], -HOLD_RANGE[0], HOLD_RANGE[1]) + 2 * data_ramp
         clock = [(0.0, transparent), *_edge(middle - clock_ramp / 2, clock_ramp, transparent, closed)]
         judge = middle + clock_ramp / 2 + JUDGE_AFTER
+        want = cell.value({**side, pin: rising if kind == "setup" else not rising})
         for number, offset in enumerate(offsets):
             sources = {cell.clock: clock}
-            if kind == "setup":
-                sources.update(_data(cell, corner, [(middle - offset, data_ramp)], not rising))
-            else:
-                sources.update(_data(cell, corner, [(middle + offset, data_ramp)], not rising))
-            name = f"{prefix}.{kind}.{clock_index}.{data_index}.{'rise' if rising else 'fall'}.{number}"
+            change = middle - offset if kind == "setup" else middle + offset
+            sources.update(_inputs(cell, corner, {**side, pin: not rising}, [(change, data_ramp, pin)]))
+            name = (f"{prefix}.{kind}.{clock_index}.{data_index}.{'rise' if rising else 'fall'}"
+                    f"{_suffix(cell, pin, tag(side))}.{number}")
             loads = {output: LOADS[0] * 1e-12 for output in cell.outputs}
-            change = middle + offset - data_ramp / 2 if kind == "hold" else middle - offset - data_ramp / 2
             runs.append(Run(name, sources, loads, judge + 0.1e-9,
-                            {"point": (clock_index, data_index, rising), "offset": offset, "judge": judge,
-                             "change": change}))
+                            {"point": point, "offset": offset, "judge": judge, "want": want,
+                             "change": change - data_ramp / 2}))
     return runs
 
 
 def capacitance_runs(cell, corner, prefix):
-    """Each input's edges with the cell transparent and closed; the data input's edges carry the complement."""
+    """Each true input's edges, with its complement, with the gate transparent and closed in its first deciding
+    side state; the clock's edges with either output level."""
     _, _, transparent, closed = _levels(cell, corner)
     runs = []
     for state, level in (("open", transparent), ("closed", closed)):
-        for rising in (True, False):
-            sources = {cell.clock: [(0.0, level)]}
-            sources.update(_data(cell, corner, [(SETTLE + FAST / 2, FAST)], not rising))
-            runs.append(Run(f"{prefix}.cap.data.{state}.{'rise' if rising else 'fall'}", sources, {},
-                            SETTLE + FAST + 3e-9, {"pin": "data", "rising": rising, "start": SETTLE}))
+        for pin in cell.pairs:
+            side = deciding_states(cell, pin)[0]
+            for rising in (True, False):
+                sources = {cell.clock: [(0.0, level)]}
+                sources.update(_inputs(cell, corner, {**side, pin: not rising}, [(SETTLE + FAST / 2, FAST, pin)]))
+                runs.append(Run(f"{prefix}.cap.data.{state}.{'rise' if rising else 'fall'}{_suffix(cell, pin)}",
+                                sources, {}, SETTLE + FAST + 3e-9, {"pin": pin, "rising": rising, "start": SETTLE}))
         high = level == corner.vdd
         for stored in (True, False):
             sources = {cell.clock: [(0.0, level), *_edge(SETTLE, FAST, level, corner.vdd - level)]}
-            sources.update(_data(cell, corner, [], stored))
+            sources.update(_inputs(cell, corner, first_vector(cell, stored)))
             runs.append(Run(f"{prefix}.cap.clock.{state}.{'high' if stored else 'low'}", sources, {},
-                            SETTLE + FAST + 3e-9, {"pin": "clock", "rising": not high, "start": SETTLE}))
+                            SETTLE + FAST + 3e-9, {"pin": cell.clock, "rising": not high, "start": SETTLE}))
     return runs
 
 
 def energy_runs(cell, corner, prefix):
-    """Inputs that move while the outputs stand: the data while closed, and the clock with the data kept."""
+    """Inputs that move while the outputs stand: each true input while closed, in every side state where it
+    decides, and the clock with the inputs kept."""
     _, _, transparent, closed = _levels(cell, corner)
     first, second, stop = SETTLE + 2e-9, SETTLE + 5e-9, SETTLE + 8e-9
     runs = []
-    for slew_index, slew in enumerate(DATA_SLEWS):
-        ramp = slew * 1e-9 * RAMP
-        for stored_high in (False, True):
-            sources = {cell.clock: [(0.0, transparent), *_edge(SETTLE, FAST, transparent, closed)]}
-            sources.update(_data(cell, corner, [(first + ramp / 2, ramp), (second + ramp / 2, ramp)], stored_high))
-            runs.append(Run(f"{prefix}.energy.data.{slew_index}.{'high' if stored_high else 'low'}", sources, {},
-                            stop + 0.2e-9,
-                            {"pin": cell.data, "slew": slew_index, "first_rising": not stored_high,
-                             "windows": [(first, second), (second, stop)]}))
+    for pin, side in data_arcs(cell):
+        for slew_index, slew in enumerate(DATA_SLEWS):
+            ramp = slew * 1e-9 * RAMP
+            for stored_high in (False, True):
+                start = cell.value({**side, pin: True}) == stored_high
+                sources = {cell.clock: [(0.0, transparent), *_edge(SETTLE, FAST, transparent, closed)]}
+                sources.update(_inputs(cell, corner, {**side, pin: start},
+                                       [(first + ramp / 2, ramp, pin), (second + ramp / 2, ramp, pin)]))
+                name = f"{prefix}.energy.data.{slew_index}.{'high' if stored_high else 'low'}{_suffix(cell, pin, tag(side))}"
+                runs.append(Run(name, sources, {}, stop + 0.2e-9,
+                                {"pin": pin, "slew": slew_index, "first_rising": not start,
+                                 "windows": [(first, second), (second, stop)]}))
     for slew_index, slew in enumerate(CLOCK_SLEWS):
         ramp = slew * 1e-9 * RAMP
         for data_high in (False, True):
             sources = {cell.clock: [(0.0, transparent), *_edge(first, ramp, transparent, closed),
                                     *_edge(second, ramp, closed, transparent)]}
-            sources.update(_data(cell, corner, [], data_high))
+            sources.update(_inputs(cell, corner, first_vector(cell, data_high)))
             facts = {"pin": cell.clock, "slew": slew_index, "first_rising": not cell.transparent_high,
                      "windows": [(first, second), (second, stop + ramp)]}
             runs.append(Run(f"{prefix}.energy.clock.{slew_index}.{'high' if data_high else 'low'}", sources, {},
@@ -276,13 +449,14 @@ def leakage_deck(cell, corner, title):
     lines = [f"* {title}", *model_lines(corner), f'.include "{cell.netlist}"', OPTIONS]
     nodes = " ".join(port.lower() for port in cell.ports)
     printed = []
-    for number, (when, clock_open, data_high, stored) in enumerate(states):
+    for number, (when, clock_open, state, stored) in enumerate(states):
         lines.append(f".subckt state{number}")
         lines.append(f"xdut {nodes} {cell.name}")
         levels = dict(cell.bias)
         levels[cell.clock] = transparent if clock_open else closed
-        levels[cell.data] = high if data_high else low
-        levels[cell.complement] = low if data_high else high
+        for pin, complement in cell.pairs.items():
+            levels[pin] = high if state[pin] else low
+            levels[complement] = low if state[pin] else high
         for pin, voltage in levels.items():
             lines.append(f"v{pin.lower()} {pin.lower()} 0 {voltage:.6g}")
         lines.append(".ends")
@@ -303,18 +477,15 @@ def leakage_deck(cell, corner, title):
 
 
 def leakage_states(cell):
-    """(when, transparent, data, stored): both open states, and the four closed ones."""
+    """(when, transparent, vector, stored): open at every vector, and closed with either stored level at the
+    first vector of each output level."""
     clock = cell.clock if cell.transparent_high else f"!{cell.clock}"
     closed = f"!{cell.clock}" if cell.transparent_high else cell.clock
-    states = []
-    for data_high in (False, True):
-        data = f"{cell.data}&!{cell.complement}" if data_high else f"!{cell.data}&{cell.complement}"
-        states.append((f"{clock}&{data}", True, data_high, data_high))
-    for data_high in (False, True):
+    states = [(f"{clock}&{pair_label(cell, state)}", True, state, cell.value(state)) for state in vectors(cell)]
+    for level in (False, True):
+        state = first_vector(cell, level)
         for stored in (False, True):
-            data = f"{cell.data}&!{cell.complement}" if data_high else f"!{cell.data}&{cell.complement}"
-            state = "IQ" if stored else "!IQ"
-            states.append((f"{closed}&{data}&{state}", False, data_high, stored))
+            states.append((f"{closed}&{pair_label(cell, state)}&{'IQ' if stored else '!IQ'}", False, state, stored))
     return states
 
 
@@ -329,19 +500,17 @@ def _arc(cell, run, wave, source, source_levels, source_rising):
     time = wave["time"]
     start = run.facts["start"]
     output = run.facts["output"]
-    output_rising = run.facts["rising"] == (output == cell.outputs[0])
+    output_rising = run.facts["output_rising"]
     where = f"{run.name} {output}"
     response = _output_wave(wave, cell, output)
-    return {output: (
-            measure.delay(time, wave[f"v({source.lower()})"], source_levels, source_rising,
+    return (measure.delay(time, wave[f"v({source.lower()})"], source_levels, source_rising,
                           response, cell.output_rails, output_rising, start, where=where),
             measure.transition(time, response, cell.output_rails, output_rising, start, where=where),
-            arc_energy(cell, run, wave, output_rising))}
+            arc_energy(cell, run, wave, output_rising))
 
 
 def data_arc(cell, corner, run, wave):
-    """Delay and transition of both outputs for one data edge."""
-    return _arc(cell, run, wave, cell.data, cell.input_levels, run.facts["rising"])
+    return _arc(cell, run, wave, run.facts["pin"], cell.input_levels, run.facts["rising"])
 
 
 def enable_arc(cell, corner, run, wave):
@@ -351,13 +520,11 @@ def enable_arc(cell, corner, run, wave):
 def stored(cell, run, wave, kind):
     """Whether the outputs hold the level that the constraint protects at the judging time; after a hold, neither
     may have moved by more than STAND of its swing since the data left."""
-    clock_index, data_index, rising = run.facts["point"]
-    want_high = rising if kind == "setup" else not rising
     judge = run.facts["judge"]
     time = wave["time"]
     value = measure.value_at(time, _output_wave(wave, cell, cell.outputs[0]), judge)
     complement = measure.value_at(time, _output_wave(wave, cell, cell.outputs[1]), judge)
-    if not measure.holds(value, complement, cell.output_levels, want_high):
+    if not measure.holds(value, complement, cell.output_levels, run.facts["want"]):
         return False
     if kind == "setup":
         return True
@@ -396,11 +563,11 @@ def passive_energy(cell, run, wave):
 def capacitance(cell, corner, run, wave):
     time = wave["time"]
     start = run.facts["start"]
-    if run.facts["pin"] == "data":
+    pin = run.facts["pin"]
+    if pin != cell.clock:
         low, high = cell.input_levels
-        charges = [abs(measure.integral(time, wave[f"i(v{pin.lower()})"], start, time[-1]))
-                   for pin in (cell.data, cell.complement)]
-        return {cell.data: charges[0] / (high - low), cell.complement: charges[1] / (high - low)}
+        return {name: abs(measure.integral(time, wave[f"i(v{name.lower()})"], start, time[-1])) / (high - low)
+                for name in (pin, cell.pairs[pin])}
     charge = abs(measure.integral(time, wave[f"i(v{cell.clock.lower()})"], start, time[-1]))
     return {cell.clock: charge / corner.vdd}
 
@@ -408,7 +575,7 @@ def capacitance(cell, corner, run, wave):
 def leakage(cell, states, printed, deck_name):
     """Power of each state from all sources, in pW; each state must hold its stored level."""
     values = {}
-    for number, (when, clock_open, data_high, stored_high) in enumerate(states):
+    for number, (when, clock_open, state, stored_high) in enumerate(states):
         try:
             power = printed[f"leak{number}"]
             value = printed[f"true{number}"]
@@ -423,23 +590,22 @@ def leakage(cell, states, printed, deck_name):
 
 # Liberty groups
 
-def _grid(index_1, index_2, figures, output, input_rising, position, scale):
-    return [[figures[(i, j, input_rising)][output][position] * scale for j in range(len(index_2))]
+def _grid(index_1, index_2, figures, output, output_rising, position, scale):
+    return [[figures[(i, j, output_rising, output)][position] * scale for j in range(len(index_2))]
             for i in range(len(index_1))]
 
 
-def _arc_groups(index_1, figures, output, positive):
-    """Delay, transition and energy tables of one output, from {(slew, load, data rising): {output: figures}}."""
+def _arc_groups(index_1, figures, output):
+    """Delay, transition and energy tables of one output, from {(slew, load, output rising, output): figures}."""
     timing, power = {}, {}
     for output_rising in (True, False):
-        data_rising = output_rising == positive
         edge = "rise" if output_rising else "fall"
         timing[f"cell_{edge}"] = lib.Table("delay", index_1, LOADS,
-                                           _grid(index_1, LOADS, figures, output, data_rising, 0, 1e9))
+                                           _grid(index_1, LOADS, figures, output, output_rising, 0, 1e9))
         timing[f"{edge}_transition"] = lib.Table("delay", index_1, LOADS,
-                                                 _grid(index_1, LOADS, figures, output, data_rising, 1, 1e9))
+                                                 _grid(index_1, LOADS, figures, output, output_rising, 1, 1e9))
         power[f"{edge}_power"] = lib.Table("energy", index_1, LOADS,
-                                           _grid(index_1, LOADS, figures, output, data_rising, 2, 1e12))
+                                           _grid(index_1, LOADS, figures, output, output_rising, 2, 1e12))
     order = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
     return {name: timing[name] for name in order}, {name: power[name] for name in ("rise_power", "fall_power")}
 
@@ -454,36 +620,43 @@ def _passive(index, energies, same_sense):
     return tables
 
 
+FLIPPED = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
+
+
 def liberty_cell(cell, data_figures, enable_figures, constraints, capacitances, leakages, passive):
+    """data_figures are {true pin: {(slew, load, output rising, output): figures}}, constraints
+    {kind: {true pin: {(clock slew, data slew, data rising): seconds}}} and passive {pin: {slew: {rising: J}}}."""
     power_pin, ground_pin = cell.output_pins
     clock_power = lib.Power(_passive(CLOCK_SLEWS, passive[cell.clock], True))
     pins = [lib.Pin(cell.clock, "input", capacitances[cell.clock], clock=True, powers=[clock_power])]
-    for pin, same_sense in ((cell.data, True), (cell.complement, False)):
-        timings = []
-        for kind in ("setup", "hold"):
-            tables = {}
-            for data_rising in (True, False):
-                constraint_rising = data_rising if same_sense else not data_rising
-                name = "rise_constraint" if constraint_rising else "fall_constraint"
-                values = [[constraints[kind][(i, j, data_rising)] * 1e9 for j in range(len(CONSTRAINT_DATA_SLEWS))]
-                          for i in range(len(CLOCK_SLEWS))]
-                tables[name] = lib.Table("constraint", CLOCK_SLEWS, CONSTRAINT_DATA_SLEWS, values)
-            tables = {name: tables[name] for name in ("rise_constraint", "fall_constraint")}
-            timings.append(lib.Timing(cell.clock, f"{kind}_{cell.closing_edge}", tables))
-        powers = [lib.Power(_passive(DATA_SLEWS, passive[cell.data], same_sense))]
-        pins.append(lib.Pin(pin, "input", capacitances[pin], timings=timings, powers=powers))
+    for data, complement in cell.pairs.items():
+        for pin, same_sense in ((data, True), (complement, False)):
+            timings = []
+            for kind in ("setup", "hold"):
+                tables = {}
+                for data_rising in (True, False):
+                    constraint_rising = data_rising if same_sense else not data_rising
+                    name = "rise_constraint" if constraint_rising else "fall_constraint"
+                    values = [[constraints[kind][data][(i, j, data_rising)] * 1e9
+                               for j in range(len(CONSTRAINT_DATA_SLEWS))] for i in range(len(CLOCK_SLEWS))]
+                    tables[name] = lib.Table("constraint", CLOCK_SLEWS, CONSTRAINT_DATA_SLEWS, values)
+                tables = {name: tables[name] for name in ("rise_constraint", "fall_constraint")}
+                timings.append(lib.Timing(cell.clock, f"{kind}_{cell.closing_edge}", tables))
+            powers = [lib.Power(_passive(DATA_SLEWS, passive[data], same_sense))]
+            pins.append(lib.Pin(pin, "input", capacitances[pin], timings=timings, powers=powers))
     for output, positive in zip(cell.outputs, (True, False)):
         timings, powers = [], []
-        # The data and its complement switch together, so both arcs are the same events
-        timing, power = _arc_groups(DATA_SLEWS, data_figures, output, positive)
-        for pin, same_sense in ((cell.data, True), (cell.complement, False)):
-            unate = positive == same_sense
-            timings.append(lib.Timing(pin, "combinational", timing, "positive_unate" if unate else "negative_unate"))
-            powers.append(lib.Power(power, related_pin=pin))
-        timing, power = _arc_groups(CLOCK_SLEWS, enable_figures, output, positive)
+        for data, complement in cell.pairs.items():
+            # The true input and its complement switch together, so both arcs are the same events
+            timing, power = _arc_groups(DATA_SLEWS, data_figures[data], output)
+            data_sense = sense(cell, data) if positive else FLIPPED[sense(cell, data)]
+            for pin, pin_sense in ((data, data_sense), (complement, FLIPPED[data_sense])):
+                timings.append(lib.Timing(pin, "combinational", timing, pin_sense))
+                powers.append(lib.Power(power, related_pin=pin))
+        timing, power = _arc_groups(CLOCK_SLEWS, enable_figures, output)
         timings.append(lib.Timing(cell.clock, f"{cell.opening_edge}_edge", timing, "non_unate"))
         powers.append(lib.Power(power, related_pin=cell.clock))
         pins.append(lib.Pin(output, "output", function="IQ" if positive else "IQN", related_power_pin=power_pin,
                             related_ground_pin=ground_pin, max_capacitance=LOADS[-1], timings=timings, powers=powers))
-    latch = lib.Latch("IQ", "IQN", cell.enable, f"{cell.data} & !{cell.complement}")
+    latch = lib.Latch("IQ", "IQN", cell.enable, cell.text)
     return lib.Cell(cell.name, cell.area, cell.pg_pins, pins, latch, list(leakages.items()))

@@ -21,7 +21,7 @@ BUILT = ROOT / "build" / "lib"
 COMMITTED = ROOT / "lib"
 LEF = ROOT / "lef"
 GENERATOR = "python -m ecotone.characterise"
-LATCH_CELLS = ("tsel_pbuf", "tsel_nbuf")
+LATCH_CELLS = tuple(latch.LATCHES)
 FLOP_CELLS = tuple(flop.FLOPS)
 CHARACTERISED = LATCH_CELLS + FLOP_CELLS
 
@@ -74,9 +74,11 @@ def refined_offsets(failing, passing):
     return list(np.linspace(failing, passing, latch.REFINE_OFFSETS + 2)[1:-1])
 
 
-def _points():
-    return [(clock, data, rising) for clock in range(len(latch.CLOCK_SLEWS))
-            for data in range(len(latch.CONSTRAINT_DATA_SLEWS)) for rising in (True, False)]
+def _points(cell, searches):
+    """(clock slew, data slew, data rising, pin, side state) of each search."""
+    return [(clock, data, rising, pin, tuple(side.items())) for pin, side in searches
+            for clock in range(len(latch.CLOCK_SLEWS)) for data in range(len(latch.CONSTRAINT_DATA_SLEWS))
+            for rising in (True, False)]
 
 
 def measured(result, run, function, *arguments):
@@ -88,26 +90,44 @@ def measured(result, run, function, *arguments):
 
 
 class Job:
-    """One cell at one corner: its decks, round by round, and what they measured."""
+    """One gate at one corner: its decks, round by round, and what they measured."""
 
     def __init__(self, cell, corner):
         self.cell = cell
         self.corner = corner
         self.prefix = f"{corner.name}.{cell.name}"
         self.rounds = latch.ROUNDS
+        self.searches = latch.data_arcs(cell)
         self.brackets = {kind: {} for kind in ("setup", "hold")}
-        self.offsets = {kind: {point: first_offsets(kind) for point in _points()} for kind in ("setup", "hold")}
+        self.offsets = {kind: {point: first_offsets(kind) for point in _points(cell, self.searches)}
+                        for kind in ("setup", "hold")}
+        self.runs = {}
         self.results = {}
+
+    def _by_pin(self, group, runs, key=lambda run: run.facts["pin"]):
+        """A single-pair gate's runs in one deck, or a deck per true input."""
+        if len(self.cell.pairs) == 1:
+            return {group: runs}
+        split = {}
+        for run in runs:
+            split.setdefault(f"{group}.{key(run)}", []).append(run)
+        return split
+
+    def _decks(self, groups):
+        decks = []
+        for name, runs in groups.items():
+            self.runs[name] = runs
+            decks.append(latch.transient_deck(self.cell, self.corner, f"{self.prefix}.{name}", runs))
+        return decks
 
     def first_decks(self):
         cell, corner, prefix = self.cell, self.corner, self.prefix
-        self.runs = {
-            "data": latch.data_arc_runs(cell, corner, prefix),
+        decks = self._decks(self._by_pin("data", latch.data_arc_runs(cell, corner, prefix)))
+        decks += self._decks({
             "enable": latch.enable_arc_runs(cell, corner, prefix),
             "capacitance": latch.capacitance_runs(cell, corner, prefix),
             "energy": latch.energy_runs(cell, corner, prefix),
-        }
-        decks = [latch.transient_deck(cell, corner, f"{prefix}.{name}", runs) for name, runs in self.runs.items()]
+        })
         leakage, self.leakage_states = latch.leakage_deck(cell, corner, f"{prefix}.leakage")
         return decks + [leakage] + self.constraint_decks(0)
 
@@ -116,62 +136,76 @@ class Job:
         for kind in ("setup", "hold"):
             runs = latch.constraint_runs(self.cell, self.corner, f"{self.prefix}.r{round_number}", kind,
                                          self.offsets[kind])
-            self.runs[f"{kind}.{round_number}"] = runs
-            decks.append(latch.transient_deck(self.cell, self.corner, f"{self.prefix}.{kind}.{round_number}", runs))
+            for name, part in self._by_pin(kind, runs, lambda run: run.facts["point"][3]).items():
+                decks += self._decks({f"{name}.{round_number}": part})
         return decks
 
     def take(self, results):
         for result in results:
             self.results[result.deck.name] = result
 
+    def _group(self, group):
+        """(result, run) of every deck of a group: data takes data.A and data.B too."""
+        for name, runs in self.runs.items():
+            if name == group or name.startswith(f"{group}."):
+                for run in runs:
+                    yield self.results[f"{self.prefix}.{name}"], run
+
+    def _round(self, kind, round_number):
+        for name, runs in self.runs.items():
+            parts = name.split(".")
+            if parts[0] == kind and parts[-1] == str(round_number):
+                for run in runs:
+                    yield self.results[f"{self.prefix}.{name}"], run
+
     def judge_round(self, round_number):
         """Brackets each constraint point and sets the next round's offsets inside it."""
         for kind in ("setup", "hold"):
-            result = self.results[f"{self.prefix}.{kind}.{round_number}"]
             outcomes = {}
-            for run in self.runs[f"{kind}.{round_number}"]:
+            for result, run in self._round(kind, round_number):
                 passed = measured(result, run, lambda wave: latch.stored(self.cell, run, wave, kind))
                 outcomes.setdefault(run.facts["point"], []).append((run.facts["offset"], passed))
             for point, pairs in outcomes.items():
                 known = self.brackets[kind].get(point, [])
                 pairs = known + pairs
                 self.brackets[kind][point] = pairs
-                where = f"{result.deck.name} point {point}"
+                where = f"{self.prefix}.{kind}.{round_number} point {_point_name(point)}"
                 failing, passing = measure.boundary([offset for offset, _ in pairs], [ok for _, ok in pairs], where)
                 self.offsets[kind][point] = refined_offsets(failing, passing)
 
     def constraints(self):
-        """The least passing offset of each point, after the last round."""
+        """The least passing offset of each point after the last round."""
         values = {}
         for kind in ("setup", "hold"):
-            values[kind] = {}
+            by_state = {}
             for point, pairs in self.brackets[kind].items():
-                where = f"{self.prefix}.{kind} point {point}"
+                clock, data, rising, pin, side = point
+                where = f"{self.prefix}.{kind} point {_point_name(point)}"
                 _, passing = measure.boundary([offset for offset, _ in pairs], [ok for _, ok in pairs], where)
-                values[kind][point] = passing
+                by_state.setdefault((pin, clock, data, rising), {})[latch.label(dict(side))] = passing
+            values[kind] = greatest_by_pin(by_state)
         return values
 
-    def arcs(self, name, measure_run):
-        result = self.results[f"{self.prefix}.{name}"]
-        figures = {}
-        for run in self.runs[name]:
-            key = (run.facts["slew"], run.facts["load"], run.facts["rising"])
-            figures.setdefault(key, {}).update(measured(result, run, measure_run, self.cell, self.corner, run))
-        return figures
+    def arcs(self, group, measure_run):
+        by_state = {}
+        for result, run in self._group(group):
+            key = (run.facts.get("pin"), run.facts["slew"], run.facts["load"], run.facts["output_rising"],
+                   run.facts["output"])
+            by_state.setdefault(key, {})[run.facts["state"]] = measured(result, run, measure_run, self.cell,
+                                                                        self.corner, run)
+        return slowest_by_pin(by_state)
 
     def capacitances(self):
-        result = self.results[f"{self.prefix}.capacitance"]
         samples = {}
-        for run in self.runs["capacitance"]:
+        for result, run in self._group("capacitance"):
             for pin, value in measured(result, run, latch.capacitance, self.cell, self.corner, run).items():
                 samples.setdefault(pin, []).append(value * 1e12)
         return {pin: float(np.mean(values)) for pin, values in samples.items()}
 
     def passive_energies(self):
-        """Mean energy of each input edge over the stored states, by pin and slew."""
-        result = self.results[f"{self.prefix}.energy"]
+        """Mean energy of each input edge over the stored levels and side states, by pin and slew."""
         samples = {}
-        for run in self.runs["energy"]:
+        for result, run in self._group("energy"):
             for rising, energy in measured(result, run, latch.passive_energy, self.cell, run).items():
                 edges = samples.setdefault(run.facts["pin"], {}).setdefault(run.facts["slew"], {})
                 edges.setdefault(rising, []).append(energy)
@@ -181,8 +215,32 @@ class Job:
     def liberty_cell(self):
         leakage = self.results[f"{self.prefix}.leakage"]
         leakages = latch.leakage(self.cell, self.leakage_states, leakage.printed, leakage.deck.name)
-        return latch.liberty_cell(self.cell, self.arcs("data", latch.data_arc), self.arcs("enable", latch.enable_arc),
-                                  self.constraints(), self.capacitances(), leakages, self.passive_energies())
+        return latch.liberty_cell(self.cell, self.arcs("data", latch.data_arc),
+                                  self.arcs("enable", latch.enable_arc)[None], self.constraints(),
+                                  self.capacitances(), leakages, self.passive_energies())
+
+
+def slowest_by_pin(by_state):
+    """From {(pin, slew, load, output rising, output): {side state: figures}}, the slowest side state's figures
+    of each entry as {pin: {(slew, load, output rising, output): figures}}."""
+    figures = {}
+    for (pin, *key), values in flop.slowest_arcs(by_state).items():
+        figures.setdefault(pin, {})[tuple(key)] = values
+    return figures
+
+
+def greatest_by_pin(by_state):
+    """From {(pin, clock slew, data slew, rising): {side state: offset}}, the greatest offset of each entry as
+    {pin: {(clock slew, data slew, rising): offset}}."""
+    values = {}
+    for (pin, *key), value in flop.greatest_constraints(by_state).items():
+        values.setdefault(pin, {})[tuple(key)] = value
+    return values
+
+
+def _point_name(point):
+    clock, data, rising, pin, side = point
+    return f"{pin} {latch.label(dict(side)) or '-'} ({clock}, {data}, {'rise' if rising else 'fall'})"
 
 
 # Cached cells, so that one cell can be characterised again alone
