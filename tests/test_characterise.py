@@ -195,6 +195,26 @@ def test_garbled_or_missing_function_fails(monkeypatch, entry, message):
         pao21_cell()
 
 
+def test_screened_input_searches_the_rest_in_its_greatest_state():
+    job = run.Job(pao21_cell(), TYPICAL)
+    assert job.screened == ["B"] and job.rounds == 2 * latch.WINDOW_SEARCH["rounds"]
+    screened = [point for point in job.offsets["hold"] if point[3] == "B"]
+    assert {point[:2] for point in screened} == {latch.SCREEN_CONSTRAINT} and len(screened) == 3 * 2
+    for point in screened:
+        passing = -1.0e-9 if dict(point[4]) == {"A": False, "C": True} else -1.2e-9
+        job.brackets["hold"][point] = [(passing - 0.1e-9, False), (passing, True)]
+    points = job.greatest_points("hold")
+    assert len(points) == 2 * 5 and all(dict(point[4]) == {"A": False, "C": True} for point in points)
+
+
+def test_window_of_a_gate_search():
+    cell = pao21_cell()
+    low, high = latch.search_range(cell, "setup", (0, 0))
+    assert (low, high) == pytest.approx((0.713e-9, 1.913e-9), abs=1e-12)
+    assert latch.search_range(cell, "hold", (0, 0)) == pytest.approx((-high, -low))
+    assert latch.search_range(p_cell(), "setup", (0, 0)) == latch.SETUP_RANGE
+
+
 def test_gate_decks_hold_every_pair():
     cell = pao21_cell()
     runs = latch.enable_arc_runs(cell, TYPICAL, "case", {True: [{"A": True, "B": True, "C": True}], False: []})

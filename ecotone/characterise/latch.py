@@ -21,6 +21,11 @@ SETTLE = 1e-9
 WINDOW = 6e-9
 JUDGE_AFTER = 3.5e-9
 
+# Screened side states and vectors are run at the middle slew and load, or the middle clock slew and the
+# sharp data edge, before the rest of the table
+SCREEN_ARC = (1, 1)
+SCREEN_CONSTRAINT = (1, 0)
+
 # A stored output may move by up to half its swing while the data leaves after the closing edge
 STAND = 0.5
 
@@ -33,13 +38,21 @@ FIRST_OFFSETS = 9
 REFINE_OFFSETS = 5
 ROUNDS = 2
 
+# A gate with several input pairs searches a window around each point's estimate instead, by bisection down to
+# 75 ps. The closing edge cuts the function block off early in PHI's ramp, so setup follows a share of each ramp
+# (tsel_pbuf: 0.30 ns + 0.41 of the clock ramp + 0.35 of the data ramp) and hold its negative. Inputs through two
+# series devices need up to 0.7 ns more (tsel_pao21's A and C), so the window reaches further on that side.
+WINDOW_SEARCH = {"below": 0.3e-9, "above": 0.9e-9, "first": 3, "refine": 1, "rounds": 4, "base": 0.3e-9,
+                 "clock": 0.41, "data": 0.35}
+
 
 # Gate functions: true input to complement, the output Y as a function of the true inputs, and its Liberty text
 LATCHES = {
     "tsel_pbuf": {"inputs": {"A": "AN"}, "function": lambda v: v["A"], "text": "A & !AN"},
     "tsel_nbuf": {"inputs": {"A": "AN"}, "function": lambda v: v["A"], "text": "A & !AN"},
     "tsel_pao21": {"inputs": {"A": "AN", "B": "BN", "C": "CN"},
-                   "function": lambda v: (v["A"] and v["C"]) or v["B"], "text": "(A & C) | B"},
+                   "function": lambda v: (v["A"] and v["C"]) or v["B"], "text": "(A & C) | B",
+                   "search": WINDOW_SEARCH, "screen": True},
 }
 
 
@@ -61,6 +74,8 @@ class LatchCell:
     text: str = "A & !AN"
     outputs: tuple = ("Y", "YN")
     netlist: str = None
+    search: dict = None
+    screen: bool = False
 
     @property
     def enable(self):
@@ -186,7 +201,8 @@ def tsel_cell(name, settings, corner, area, netlist):
     first = next(iter(shape.pairs))
     return LatchCell(name, ports, not p_gate, pg_pins, bias, rails, output_pins, settings.level(name, first, corner),
                      settings.level(name, "Y", corner), area, pairs=shape.pairs, function=shape.function,
-                     text=shape.text, netlist=netlist)
+                     text=shape.text, netlist=netlist, search=LATCHES[name].get("search"),
+                     screen=LATCHES[name].get("screen", False))
 
 
 # Deck writing
@@ -362,6 +378,22 @@ def enable_arc_runs(cell, corner, prefix, states=None, grid=None):
     return runs
 
 
+def constraint_grid():
+    return [(clock, data) for clock in range(len(CLOCK_SLEWS)) for data in range(len(CONSTRAINT_DATA_SLEWS))]
+
+
+def search_range(cell, kind, point):
+    """The offsets that a constraint search spans at a point (clock slew, data slew, ...)."""
+    if not cell.search:
+        return SETUP_RANGE if kind == "setup" else HOLD_RANGE
+    clock_ramp = CLOCK_SLEWS[point[0]] * 1e-9 * RAMP
+    data_ramp = CONSTRAINT_DATA_SLEWS[point[1]] * 1e-9 * RAMP
+    estimate = cell.search["base"] + cell.search["clock"] * clock_ramp + cell.search["data"] * data_ramp
+    if kind == "hold":
+        return -estimate - cell.search["above"], -estimate + cell.search["below"]
+    return estimate - cell.search["below"], estimate + cell.search["above"]
+
+
 def constraint_runs(cell, corner, prefix, kind, offsets_by_point):
     """Setup: data reaches its new level `offset` before the closing edge's 50% point. Hold: the data,
     stored before the edge, leaves `offset` after it. Points are (clock slew, data slew, rising, pin, side)."""
@@ -372,7 +404,8 @@ def constraint_runs(cell, corner, prefix, kind, offsets_by_point):
         side = dict(side)
         clock_ramp = CLOCK_SLEWS[clock_index] * 1e-9 * RAMP
         data_ramp = CONSTRAINT_DATA_SLEWS[data_index] * 1e-9 * RAMP
-        middle = SETTLE + max(-SETUP_RANGE[0], SETUP_RANGE[1], -HOLD_RANGE[0], HOLD_RANGE[1]) + 2 * data_ramp
+        spans = [*search_range(cell, "setup", point), *search_range(cell, "hold", point)]
+        middle = SETTLE + max(abs(offset) for offset in spans) + 2 * data_ramp
         clock = [(0.0, transparent), *_edge(middle - clock_ramp / 2, clock_ramp, transparent, closed)]
         judge = middle + clock_ramp / 2 + JUDGE_AFTER
         want = cell.value({**side, pin: rising if kind == "setup" else not rising})

@@ -65,19 +65,21 @@ def netlist(name, folder=EXTRACTED, pattern=None):
 
 # Constraint search
 
-def first_offsets(kind):
-    low, high = latch.SETUP_RANGE if kind == "setup" else latch.HOLD_RANGE
-    return list(np.linspace(low, high, latch.FIRST_OFFSETS))
+def first_offsets(kind, cell=None, point=None):
+    low, high = latch.search_range(cell, kind, point) if cell else (
+        latch.SETUP_RANGE if kind == "setup" else latch.HOLD_RANGE)
+    count = cell.search["first"] if cell and cell.search else latch.FIRST_OFFSETS
+    return list(np.linspace(low, high, count))
 
 
-def refined_offsets(failing, passing):
-    return list(np.linspace(failing, passing, latch.REFINE_OFFSETS + 2)[1:-1])
+def refined_offsets(failing, passing, count=None):
+    return list(np.linspace(failing, passing, (count or latch.REFINE_OFFSETS) + 2)[1:-1])
 
 
-def _points(cell, searches):
+def _points(searches, grid=None):
     """(clock slew, data slew, data rising, pin, side state) of each search."""
-    return [(clock, data, rising, pin, tuple(side.items())) for pin, side in searches
-            for clock in range(len(latch.CLOCK_SLEWS)) for data in range(len(latch.CONSTRAINT_DATA_SLEWS))
+    grid = grid or latch.constraint_grid()
+    return [(clock, data, rising, pin, tuple(side.items())) for pin, side in searches for clock, data in grid
             for rising in (True, False)]
 
 
@@ -90,54 +92,104 @@ def measured(result, run, function, *arguments):
 
 
 class Job:
-    """One gate at one corner: its decks, round by round, and what they measured."""
+    """One gate at one corner: its decks, round by round, and what they measured. A gate with `screen` runs the
+    side states of an input that has several, and the vectors of the enable arcs, at one grid point first, and
+    the rest of each table in the slowest (for constraints, the greatest) of them."""
 
     def __init__(self, cell, corner):
         self.cell = cell
         self.corner = corner
         self.prefix = f"{corner.name}.{cell.name}"
-        self.rounds = latch.ROUNDS
-        self.searches = latch.data_arcs(cell)
+        self.search_rounds = cell.search["rounds"] if cell.search else latch.ROUNDS
+        self.refine = cell.search["refine"] if cell.search else latch.REFINE_OFFSETS
+        searches = latch.data_arcs(cell)
+        self.screened = [pin for pin in cell.pairs if cell.screen and len(latch.deciding_states(cell, pin)) > 1]
+        self.rounds = self.search_rounds * (2 if self.screened else 1)
         self.brackets = {kind: {} for kind in ("setup", "hold")}
-        self.offsets = {kind: {point: first_offsets(kind) for point in _points(cell, self.searches)}
-                        for kind in ("setup", "hold")}
+        self.offsets = {kind: {} for kind in ("setup", "hold")}
+        first = _points([(pin, side) for pin, side in searches if pin not in self.screened])
+        first += _points([(pin, side) for pin, side in searches if pin in self.screened], [latch.SCREEN_CONSTRAINT])
+        self._start_searches(first)
         self.runs = {}
         self.results = {}
 
-    def _by_pin(self, group, runs, key=lambda run: run.facts["pin"]):
+    def _start_searches(self, points, kinds=("setup", "hold")):
+        for kind in kinds:
+            for point in points:
+                self.offsets[kind][point] = first_offsets(kind, self.cell, point)
+
+    def _by_pin(self, group, runs, key=lambda run: run.facts["pin"], suffix=""):
         """A single-pair gate's runs in one deck, or a deck per true input."""
         if len(self.cell.pairs) == 1:
-            return {group: runs}
+            return {group + suffix: runs}
         split = {}
         for run in runs:
-            split.setdefault(f"{group}.{key(run)}", []).append(run)
+            split.setdefault(f"{group}.{key(run)}{suffix}", []).append(run)
         return split
 
     def _decks(self, groups):
         decks = []
         for name, runs in groups.items():
-            self.runs[name] = runs
-            decks.append(latch.transient_deck(self.cell, self.corner, f"{self.prefix}.{name}", runs))
+            if runs:
+                self.runs[name] = runs
+                decks.append(latch.transient_deck(self.cell, self.corner, f"{self.prefix}.{name}", runs))
         return decks
 
     def first_decks(self):
         cell, corner, prefix = self.cell, self.corner, self.prefix
-        decks = self._decks(self._by_pin("data", latch.data_arc_runs(cell, corner, prefix)))
+        arcs = latch.data_arcs(cell)
+        data = latch.data_arc_runs(cell, corner, prefix, [arc for arc in arcs if arc[0] not in self.screened])
+        screened = [arc for arc in arcs if arc[0] in self.screened]
+        if screened:
+            data += latch.data_arc_runs(cell, corner, prefix, screened, [latch.SCREEN_ARC])
+        enable = latch.enable_arc_runs(cell, corner, prefix, grid=[latch.SCREEN_ARC] if cell.screen else None)
+        decks = self._decks(self._by_pin("data", data))
         decks += self._decks({
-            "enable": latch.enable_arc_runs(cell, corner, prefix),
+            "enable": enable,
             "capacitance": latch.capacitance_runs(cell, corner, prefix),
             "energy": latch.energy_runs(cell, corner, prefix),
         })
         leakage, self.leakage_states = latch.leakage_deck(cell, corner, f"{prefix}.leakage")
         return decks + [leakage] + self.constraint_decks(0)
 
+    def _slowest(self, group, measure_run):
+        """{(pin, output rising, output): side state} of the slowest screened arcs."""
+        by_state = {}
+        for result, run in self._group(group):
+            key = (run.facts.get("pin"), run.facts["output_rising"], run.facts["output"])
+            delay = measured(result, run, measure_run, self.cell, self.corner, run)[0]
+            by_state.setdefault(key, {})[run.facts["state"]] = delay
+        return {key: measure.slowest(delays, f"{self.prefix} {group} {key}")[0] for key, delays in by_state.items()}
+
+    def screened_arc_decks(self):
+        """The rest of each screened table in its slowest side state, from the screen's results."""
+        cell, corner, prefix = self.cell, self.corner, self.prefix
+        rest = [point for point in latch.full_grid(latch.DATA_SLEWS) if point != latch.SCREEN_ARC]
+        data = []
+        for (pin, output_rising, output), state in self._slowest("data", latch.data_arc).items():
+            if pin not in self.screened:
+                continue
+            side, = [side for side in latch.deciding_states(cell, pin) if latch.label(side) == state]
+            runs = latch.data_arc_runs(cell, corner, prefix, [(pin, side)], rest)
+            data += [run for run in runs if run.facts["output"] == output and run.facts["output_rising"] == output_rising]
+        enable = []
+        rest = [point for point in latch.full_grid(latch.CLOCK_SLEWS) if point != latch.SCREEN_ARC]
+        for (_, output_rising, output), state in self._slowest("enable", latch.enable_arc).items():
+            vector, = [vector for vector in latch.vectors(cell) if latch.label(vector) == state]
+            rising = output_rising == (output == cell.outputs[0])
+            runs = latch.enable_arc_runs(cell, corner, prefix, {rising: [vector], not rising: []}, rest)
+            enable += [run for run in runs if run.facts["output"] == output]
+        return self._decks({**self._by_pin("data", data, suffix=".1"), "enable.1": enable})
+
     def constraint_decks(self, round_number):
         decks = []
         for kind in ("setup", "hold"):
-            runs = latch.constraint_runs(self.cell, self.corner, f"{self.prefix}.r{round_number}", kind,
-                                         self.offsets[kind])
+            active = {point: offsets for point, offsets in self.offsets[kind].items() if offsets}
+            runs = latch.constraint_runs(self.cell, self.corner, f"{self.prefix}.r{round_number}", kind, active)
             for name, part in self._by_pin(kind, runs, lambda run: run.facts["point"][3]).items():
                 decks += self._decks({f"{name}.{round_number}": part})
+        if self.cell.screen and round_number == 1:
+            decks += self.screened_arc_decks()
         return decks
 
     def take(self, results):
@@ -159,7 +211,8 @@ class Job:
                     yield self.results[f"{self.prefix}.{name}"], run
 
     def judge_round(self, round_number):
-        """Brackets each constraint point and sets the next round's offsets inside it."""
+        """Brackets each constraint point and sets the next round's offsets inside it; a search that has had its
+        rounds takes no more."""
         for kind in ("setup", "hold"):
             outcomes = {}
             for result, run in self._round(kind, round_number):
@@ -171,7 +224,25 @@ class Job:
                 self.brackets[kind][point] = pairs
                 where = f"{self.prefix}.{kind}.{round_number} point {_point_name(point)}"
                 failing, passing = measure.boundary([offset for offset, _ in pairs], [ok for _, ok in pairs], where)
-                self.offsets[kind][point] = refined_offsets(failing, passing)
+                self.offsets[kind][point] = refined_offsets(failing, passing, self.refine)
+                if round_number % self.search_rounds == self.search_rounds - 1:
+                    self.offsets[kind][point] = []
+        if self.screened and round_number == self.search_rounds - 1:
+            for kind in ("setup", "hold"):
+                self._start_searches(self.greatest_points(kind), [kind])
+
+    def greatest_points(self, kind):
+        """The rest of each screened input's table, in the side state with the greatest constraint at the screen
+        point, for each edge."""
+        rest = [point for point in latch.constraint_grid() if point != latch.SCREEN_CONSTRAINT]
+        by_state = {}
+        for point, pairs in self.brackets[kind].items():
+            clock, data, rising, pin, side = point
+            if pin in self.screened:
+                _, passing = measure.boundary([offset for offset, _ in pairs], [ok for _, ok in pairs])
+                by_state.setdefault((pin, rising), {})[side] = passing
+        return [(clock, data, rising, pin, max(values, key=values.get)) for (pin, rising), values in by_state.items()
+                for clock, data in rest]
 
     def constraints(self):
         """The least passing offset of each point after the last round."""
