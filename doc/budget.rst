@@ -121,6 +121,64 @@ and 209 runs and 2,209 worker-seconds after it, so the cut saved 20%. The
 searches of ec_sdfrq_dr are still the largest single item, because its three
 data inputs each decide the next state in two side states.
 
+TSEL gates with several input pairs
+-----------------------------------
+
+A gate such as tsel_pao21 has data arcs, setup and hold for every input in
+every side state of the other inputs where it decides the output, so run as
+tsel_pbuf is it would take 2,056 transients a corner (B alone decides in
+three side states). We cut this in two ways:
+
+* Screening. An input that decides in several side states runs all of them
+  at the middle slew and load, and the rest of each table only in the
+  slowest one for that output and edge. Its setup and hold are searched in
+  every side state at the middle clock slew and the sharp data edge, and the
+  rest of the table only in the greatest one. The enable arcs run the eight
+  input vectors the same way.
+* Window searches. Each setup and hold search spans 1.8 ns around an
+  estimate from the ramps and bisects it to 56 ps in five rounds (seven
+  transients), where tsel_pbuf's two rounds over 2.5 ns take fourteen.
+
+tsel_pao21 on its schematic netlist, both corners, six workers
+(``taskset -c 2-7``), took 98 ngspice runs (1,552 transients) and 799
+worker-seconds. Other jobs kept the machine busy during the run (load average
+5 to 9 on eight cores). tsel_pbuf and tsel_nbuf on their schematics took 484
+worker-seconds on the same machine before the run and 762 right after it, so
+the figures below are probably about 1.5 times what a quiet machine gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decks
+     - Runs
+     - Transients
+     - Worker-s
+   * - Setup and hold searches (A, B, C)
+     - 80
+     - 1,120
+     - 576
+   * - Data arcs (A, B, C)
+     - 8
+     - 232
+     - 103
+   * - Enable arcs
+     - 4
+     - 96
+     - 71
+   * - Passive energy
+     - 2
+     - 72
+     - 38
+   * - Capacitance and leakage
+     - 4
+     - 32
+     - 11
+
+This is still twice the gate's line below, and the searches are most of it.
+The next cut would be the constraint tables themselves (for example one PHI
+slew, the 1.5 ns of the 100 MHz power clock, instead of three), which needs
+a decision on the tables' range.
+
 Run budgets for the cells still to come
 ---------------------------------------
 

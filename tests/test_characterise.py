@@ -210,7 +210,7 @@ def test_screened_input_searches_the_rest_in_its_greatest_state():
 def test_window_of_a_gate_search():
     cell = pao21_cell()
     low, high = latch.search_range(cell, "setup", (0, 0))
-    assert (low, high) == pytest.approx((0.713e-9, 1.913e-9), abs=1e-12)
+    assert (low, high) == pytest.approx((0.313e-9, 2.113e-9), abs=1e-12)
     assert latch.search_range(cell, "hold", (0, 0)) == pytest.approx((-high, -low))
     assert latch.search_range(p_cell(), "setup", (0, 0)) == latch.SETUP_RANGE
 

@@ -39,10 +39,11 @@ REFINE_OFFSETS = 5
 ROUNDS = 2
 
 # A gate with several input pairs searches a window around each point's estimate instead, by bisection down to
-# 75 ps. The closing edge cuts the function block off early in PHI's ramp, so setup follows a share of each ramp
-# (tsel_pbuf: 0.30 ns + 0.41 of the clock ramp + 0.35 of the data ramp) and hold its negative. Inputs through two
-# series devices need up to 0.7 ns more (tsel_pao21's A and C), so the window reaches further on that side.
-WINDOW_SEARCH = {"below": 0.3e-9, "above": 0.9e-9, "first": 3, "refine": 1, "rounds": 4, "base": 0.3e-9,
+# 56 ps. The closing edge cuts the function block off early in PHI's ramp, so setup follows a share of each ramp
+# (tsel_pbuf: 0.30 ns + 0.41 of the clock ramp + 0.35 of the data ramp) and hold its negative. tsel_pao21's inputs
+# lie up to 0.6 ns below that (B, whose setup grows less with the clock ramp) and past 0.7 ns above it (A and C,
+# through two series devices), so the window spans 1.8 ns.
+WINDOW_SEARCH = {"below": 0.7e-9, "above": 1.1e-9, "first": 3, "refine": 1, "rounds": 5, "base": 0.3e-9,
                  "clock": 0.41, "data": 0.35}
 
 
