@@ -9,80 +9,65 @@ cores and on eight.
 Runs
 ----
 
-The current figures come from two runs of ``bash .ci/run`` on a clean clone
-of main at commit da1bded (2026-12-20), with an empty HOME and CI=true, and
-with ``../shared`` beside the clone. Each step prints its wall, user and
-system seconds (bash ``time``), and the characteriser prints its run count
-and worker-seconds.
-
-* 8-core run: all eight cores of the development machine, nothing else
-  running. Whole run 16 min 28 s.
-* 2-core run: the same command under ``taskset -c 0,1``, with the other six
-  cores idle. Whole run 35 min 52 s.
+The current figures come from a run of ``bash .ci/run`` on a clean clone of
+main at commit 3a35ddc (2026-12-20, ec_edfsq drawn and characterised, six
+cells), with an empty HOME and CI=true and with ``../shared`` beside the
+clone, under ``taskset -c 0,1``. Helpers used the other six cores during the
+run. Each step prints its wall, user and system seconds (bash ``time``), and
+the characteriser prints its run count and worker-seconds. An 8-core run of
+commit 9bb3638 (the same cells, other jobs running beside it) took 20 min
+35 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - 8 cores, wall
-     - 8 cores, worker-s
      - 2 cores, wall
      - 2 cores, worker-s
+     - 8 cores, wall
      - Target, 2 cores
    * - Install (venvs)
-     - 68 s
-     - 67
+     - 54 s
+     - 53
      - 63 s
-     - 62
      - 4 min
-   * - Layout and LEF (five cells)
-     - 13 s
-     - 17
+   * - Layout and LEF (six cells)
      - 14 s
-     - 14
+     - 15
+     - 16 s
      - 2 min
-   * - Extraction and characterisation (202 ngspice runs, four cells)
-     - 282 s
-     - 1,904
-     - 1,036 s
-     - 2,040
+   * - Extraction and characterisation (273 ngspice runs, five cells)
+     - 1,166 s
+     - 2,288
+     - 443 s
      - 15 min
    * - Block flow (``make block``, the pipe block)
-     - 159 s
-     - 519
-     - 310 s
-     - 529
+     - 127 s
+     - 164
+     - 98 s
      - 8 min
-   * - Tests (pytest, 441 tests)
-     - 173 s
-     - 246
-     - 184 s
-     - 229
+   * - Tests (pytest, 460 tests)
+     - 231 s
+     - 278
+     - 239 s
      - 4 min
-   * - ``signoff run``, six faults included
-     - 293 s
-     - 1,234
-     - 545 s
-     - 1,065
+   * - ``signoff run``, eight faults included
+     - 960 s
+     - 1,879
+     - 376 s
      - 25 min
    * - Whole of ``.ci/run``
-     - 16 min 28 s
-     - 3,986
-     - 35 min 52 s
-     - 3,939
+     - 42 min 32 s
+     - 4,677
+     - 20 min 35 s
      - 60 min
 
-On two cores the characterisation and ``signoff run`` scale with the core
-count, while pytest and the block flow do not (most of their time is one
-process at a time). In ``signoff run`` on two cores the longest checks were
-arcs (460 s), spec (316 s) and logic (244 s), and the faults check, six
-patched copies, took 84 s.
-
-An earlier pair of runs, on commit f03ab7a before the block flow and the
-redrawn flops, took 14 min 47 s on eight cores and 35 min 14 s on two (with
-other jobs on the remaining six cores). The block flow alone on two cores
-(``taskset -c 0,1 make block NUM_CORES=2`` in a separate tree, 2026-12-20)
-took 226 s wall and 352 worker-seconds.
+On two cores the longest checks of ``signoff run`` were arcs (683 s), spec
+(460 s) and logic (404 s), and the faults check, eight patched copies, took
+276 s. The run before ec_edfsq (commit da1bded) took 35 min 52 s on two
+cores, so ec_edfsq cost 6 min 40 s: 403 worker-seconds of characterisation
+and about 400 more in ``signoff run``. Characterisation is now 4.4 minutes
+over its 15-minute line, while the whole run keeps 17.5 minutes of the hour.
 
 Characterisation
 ----------------
