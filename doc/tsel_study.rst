@@ -417,6 +417,180 @@ the extracted columns from ``signoff sim`` with the configuration above,
 2026-12-20. ``signoff sim`` with ``--schematic`` on the same configuration
 gives the schematic columns to the last printed digit.
 
+Against a static XOR
+--------------------
+
+The xor_energy bench (``benches/xor_energy.sp``) runs tsel_nxor2 and the
+kit's sg13g2_xor2_1 side by side on the same random data, 15 fF on every
+output, with PHI at 280 MHz, the paper's frequency. tsel_nxor2 has its own
+PHI, NREF and VDD sources, and its figure is the net energy drawn from the
+three, positive when drawn. The static XOR has its own VDD source, and its
+figure is that source's energy. The input drivers are counted in neither.
+
+Both gates get one new (A, B) pair per cycle at the same instant, 5/8 of a
+period into the cycle, which is the middle of tsel_nxor2's trough. Its inputs
+are dual rail at 0 and vpref, as a P stage drives them, and the static XOR's
+are at 0 and vdd, with 50 ps edges for both. PHI starts at the crest, so
+tsel_nxor2 starts transparent, as in the tsel_hold bench.
+
+The pairs are drawn once by ``benches/study/xor_data.py`` (seed 1), which
+writes the PWL sources into the deck between its data markers. There are two
+cycles to settle, 64 measured cycles and a closing pair. The closing pair is
+drawn with B chosen so that Y ends the window where it began, so the window
+holds as many rises as falls. With seed 1 it holds 32 output transitions,
+one every other cycle on average. The window runs from the opening of the
+crest of cycle 2 to that of cycle 66, and every figure is per cycle over it.
+Regenerate the data with ``python3 benches/study/xor_data.py --seed 1
+--count 64``. The script refuses a count outside 2 to 1000.
+
+Each energy is integrated with ngspice's ``integ()``, a trapezoid, and read at
+the two ends of the window. We do not use ``meas integ`` here, because its
+Simpson's rule overstated the static stand-in's energy by 4% where the time
+steps are unequal around its output steps. The deck also prints PHI's share
+split into what PHI delivers (tsel_phi_in_fj) and what flows back into it
+(tsel_phi_out_fj), and the NREF and VDD shares, so the three shares add up to
+tsel_fj.
+
+Before it prints a figure, the bench reads both gates at every measured
+cycle. If any reading fails, it prints no figure and names the gate, the
+cycle and the phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate and time in the cycle
+     - Reads right when
+   * - tsel_nxor2, end of crest (0.2 T)
+     - the wanted rail is above the other
+   * - tsel_nxor2, trough (0.7 T), after the next pair has arrived
+     - the wanted rail is above vdd - 0.12 and the other below vnref + 0.1
+   * - sg13g2_xor2_1, 0.2 T
+     - X is above 90% of vdd for a 1, below 10% for a 0
+   * - Inputs of both, 0.2 T
+     - both gates have the same pair
+
+The crest reading has no level bar because the rising output of tsel_nxor2 is
+pulled up by the restoring pair alone. At the end of the crest it is still at
+0.89 V at typ and 280 MHz, and at 0.49 V at slow, under vdd/2. The lowest such
+rail is printed as tsel_crest_high_v.
+
+Results
+~~~~~~~
+
+The runs are on the schematic of tsel_nxor2 and the kit's SPICE netlist of
+sg13g2_xor2_1, with the kit's models, start-up file and one thread, and the
+locked references. Every run passed its guard.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (fJ per cycle)
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - tsel_fj
+     - 14.69
+     - 12.28
+   * - static_fj
+     - 9.31
+     - 7.58
+   * - ratio_to_static
+     - 1.58
+     - 1.62
+   * - tsel_crest_high_v (V)
+     - 0.890
+     - 0.486
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at typ_1p20V_25C (fJ per cycle)
+     - 100 MHz
+     - 280 MHz
+     - 400 MHz
+   * - tsel_nxor2, net (tsel_fj)
+     - 14.04
+     - 14.69
+     - 15.33
+   * - sg13g2_xor2_1 (static_fj)
+     - 9.35
+     - 9.31
+     - 9.30
+   * - ratio_to_static
+     - 1.50
+     - 1.58
+     - 1.65
+   * - PHI, delivered
+     - 4.74
+     - 4.74
+     - 4.80
+   * - PHI, returned
+     - 3.03
+     - 2.83
+     - 2.73
+   * - PHI, net
+     - 1.70
+     - 1.91
+     - 2.07
+   * - NREF, net
+     - -2.22
+     - -2.22
+     - -2.24
+   * - VDD, net
+     - 14.56
+     - 14.99
+     - 15.50
+   * - tsel_crest_high_v (V)
+     - 1.199
+     - 0.890
+     - 0.538
+
+Runs: ``taskset -c 2-7 python3 benches/study/xor_energy_runs.py``, which
+writes a copy of the deck for each corner and frequency with its models and
+references into ``build/xor_energy``, 2026-12-20. The 100 and 400 MHz runs
+change the frequency parameter only. A negative NREF share is energy taken
+into NREF. A configuration that includes the sign-off configuration, adds the
+bench and adds the schematic netlist of tsel_nxor2 under ``[spice]`` gives the
+same figures at both corners with ``signoff sim CONFIG xor_energy
+--schematic``, which takes sg13g2_xor2_1 from the kit.
+
+Hand checks
+~~~~~~~~~~~
+
+The static figure is checked against 1/2 C VDD^2 per output transition. On
+15 fF at 1.2 V that is 10.8 fJ, and with 32 transitions in 64 cycles it is
+5.4 fJ per cycle. The kit's XOR takes 9.31 fJ, because its inner nodes
+switch too. In a copy of the typ 280 MHz deck with 30 fF on every output it
+takes 14.70 fJ, so the extra 15 fF costs 5.39 fJ per cycle, which is the
+hand figure. Switched capacitance times VDD^2 times the toggle rate would
+give 10.8 fJ, twice the right value.
+
+The TSEL figure is the sum of the three source integrals. At typ and 280 MHz
+that is 1.915 - 2.216 + 14.991 = 14.689 fJ, the printed tsel_fj. The source
+waveforms written with ``wrdata`` and integrated in Python over the same
+window give the same four figures (PHI, NREF, VDD and the static VDD) to the
+last printed digit. An output that rises draws C (vdd - vnref) vdd from VDD
+through the restoring pair, 18.9 fJ on 15 fF at typ, or 9.45 fJ per cycle
+for 32 rises in 64 cycles. With 30 fF on every output the figure rises by
+11.6 fJ (VDD by 11.55 fJ), so the load takes a little more than the
+estimate, which leaves out the current through the restoring device of the
+falling output.
+
+The tests run the deck on stand-ins (a switched resistor for the XOR, known
+conductances from PHI, NREF and VDD for tsel_nxor2) and compare every share
+with the hand figure to 1%, which catches a factor of 2.
+
+Against the design review
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Item R10 of the Design review (section First review) estimated that TSEL
+loses to a static XOR below roughly 150 MHz, from a constant 7.5 fJ per
+cycle against 5.4 fJ. The bench does not bear that out. tsel_nxor2 takes 1.5
+to 1.65 times the static XOR at all three frequencies, and its energy per
+cycle barely moves with frequency (14.0 to 15.3 fJ), so the loss is not a
+static path that a higher frequency would hide. Most of it is drawn from VDD
+through the restoring pair, which charges every rising output. PHI nets only
+1.7 to 2.1 fJ per cycle and gives back about 60% of what it delivers.
+
 Findings
 --------
 
@@ -440,3 +614,12 @@ Findings
 * The references were swept one at a time. A pair with both references
   moved towards their edges was not run, and neither were other
   frequencies or corners.
+* tsel_nxor2 takes 1.58 times the energy of sg13g2_xor2_1 at typ and
+  280 MHz (14.7 against 9.3 fJ per cycle) and 1.62 times at slow, with 32
+  output transitions in 64 random cycles. The ratio is 1.50 at 100 MHz and
+  1.65 at 400 MHz. Almost all of tsel_nxor2's energy comes from VDD through
+  the restoring pair, and little is recovered through PHI.
+* At slow and 280 MHz, and at typ and 400 MHz, the rising output of
+  tsel_nxor2 is still under vdd/2 at the end of its crest (0.49 and 0.54 V),
+  and reaches its level only in the trough. Whether a following P stage
+  reads it in time was not run.

@@ -31,9 +31,9 @@ def pairs(seed, count):
 
     # The closing pair gives Y the value it had when the window opened, so the window holds as many
     # rises as falls and the static XOR's energy is exactly 1/2 C VDD^2 per output transition
-    a, b = draw.getrandbits(1), draw.getrandbits(1)
+    a = draw.getrandbits(1)
     first = found[SETTLE][0] ^ found[SETTLE][1]
-    found.append((a, b ^ (a ^ b ^ first)))
+    found.append((a, a ^ first))
     return found
 
 

@@ -22,7 +22,7 @@ FREQUENCIES = (100, 280, 400)
 WORKERS = 4
 
 FIGURES = ["tsel_fj", "static_fj", "ratio_to_static", "frequency_mhz", "tsel_phi_in_fj", "tsel_phi_out_fj",
-           "tsel_phi_fj", "tsel_nref_fj", "tsel_vdd_fj", "static_transitions"]
+           "tsel_phi_fj", "tsel_nref_fj", "tsel_vdd_fj", "static_transitions", "tsel_crest_high_v"]
 FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)$")
 
 

@@ -1,7 +1,8 @@
 * stand-ins for xor_energy: conductances from tsel_nxor2's sources and a switched XOR on VDD, ideal outputs
 * The NREF conductance is nref_g, plus nref_gx while A xor B is 1 at the inputs. The N gate's output
 * follows A xor B while PHI is above vdd/2 and holds below it, unless holds = 0.
-* From wrong_at on, the N gate's outputs are swapped, and from static_wrong_at the XOR's.
+* From nxor2_wrong_at on, the N gate's outputs are swapped, and from xor2_wrong_at the XOR's.
+* nxor2_droop lowers the N gate's high output.
 .param nxor2_nref_g=10n nxor2_nref_gx=0 nxor2_vdd_g=0 nxor2_phi_g=0 nxor2_phi_c=0
 .param nxor2_holds=1 nxor2_wrong_at=1 nxor2_droop=0
 .param xor2_g=1m xor2_leak=0 xor2_wrong_at=1
