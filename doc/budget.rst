@@ -130,6 +130,9 @@ worker-seconds. Other jobs kept the machine busy during the run (load average
 5 to 9 on eight cores). tsel_pbuf and tsel_nbuf on their schematics took 484
 worker-seconds on the same machine before the run and 762 right after it, so
 the figures below are probably about 1.5 times what a quiet machine gives.
+On the extracted netlist, in ``make characterise`` on six cores beside a
+2-core CI run, it took 98 runs and 776 worker-seconds (searches 567, data
+arcs 96, enable arcs 70, passive energy 35, capacitance and leakage 8).
 
 .. list-table::
    :header-rows: 1
@@ -182,14 +185,13 @@ the cla4 block.
      - Budget, worker-s
      - Basis
    * - ec_edfsq
-     - 550
-     - D and DE decide the next state, and SN adds recovery and removal;
-       scaled from ec_sdfrq_dr, whose 26 searches per corner cost 616, its
-       14 searches and fewer side states must fit
+     - 550, spent 403
+     - D and DE decide the next state, and SN adds recovery and removal
+       (2-core CI run of commit 3a35ddc)
    * - tsel_pao21
-     - 400
-     - three input pairs against tsel_pbuf's one; the data arcs and searches
-       of each pair cost about 120
+     - 400, spent 776
+     - three input pairs against tsel_pbuf's one; went past its line by 376,
+       taken from the time kept for the cla4 block
    * - tsel_nxor2
      - 300
      - two input pairs
@@ -209,3 +211,11 @@ the cla4 block.
 A cell that goes past its budget must cut its own run count (side states,
 table sizes or search ranges) before it lands, or take the time from
 another cell's line in this table.
+
+tsel_pao21 took its overrun from the time kept for the cla4 block, which
+leaves that block about 500 worker-seconds with its sign-off share, too
+little for the block's own flow and vector runs. Before the cla4 block lands
+the hour needs a cut elsewhere. The largest candidates are the latch
+constraint tables (three PHI slews, where the block's 100 MHz PHI needs one)
+and the arcs check of ``signoff run`` (683 s on two cores), which simulates
+every table again.
