@@ -348,54 +348,55 @@ and the phase.
    * - tsel_pao21, (A, B, C) = 000
      - 0.112
      - 0.135
-     - 0.112
-     - 0.135
+     - 0.072
+     - 0.103
    * - tsel_pao21, 001
      - 0.243
      - 0.295
-     - 0.242
-     - 0.295
+     - 0.134
+     - 0.178
    * - tsel_pao21, 010
      - 0.355
      - 0.431
-     - 0.354
-     - 0.431
+     - 0.248
+     - 0.319
    * - tsel_pao21, 011
      - 0.329
      - 0.400
-     - 0.328
-     - 0.400
+     - 0.236
+     - 0.307
    * - tsel_pao21, 100
      - 0.113
      - 0.139
-     - 0.113
-     - 0.139
+     - 0.074
+     - 0.107
    * - tsel_pao21, 101
      - 0.130
      - 0.159
-     - 0.130
-     - 0.159
+     - 0.144
+     - 0.185
    * - tsel_pao21, 110
      - 0.329
      - 0.400
-     - 0.328
-     - 0.400
+     - 0.236
+     - 0.306
    * - tsel_pao21, 111
      - 0.127
      - 0.151
-     - 0.126
-     - 0.151
+     - 0.132
+     - 0.166
    * - worst_energy_fj
      - 0.355
      - 0.431
-     - 0.354
-     - 0.431
+     - 0.248
+     - 0.319
 
-tsel_pao21 has no layout, so it is its schematic in every column. The
-extracted runs include it through ``benches/study/tsel_hold_pao21.sp``, with
-a configuration that includes the sign-off configuration and adds the bench
-with that deck (``signoff sim CONFIG tsel_hold``). The schematic columns are
-plain ngspice runs with the kit's models and start-up file and one thread.
+The schematic columns are plain ngspice runs with the kit's models and
+start-up file and one thread. The extracted columns are from the spec check
+of ``signoff run signoff/ecotone.toml`` in the CI run of a clean clone of
+commit 11a1bb7 (2026-12-20), the first with tsel_pao21 drawn. The buffers'
+figures there equal those of the first extracted run, which had tsel_pao21
+on its schematic through a wrapper deck.
 
 Almost all of the energy is drawn from PHI. In tsel_pbuf at A = 1 at typ,
 PHI gives 0.0659 fJ per cycle, PREF -0.0002 fJ and VDD -0.0005 fJ. The
@@ -416,6 +417,44 @@ Runs: the schematic columns at both corners with the locked references, and
 the extracted columns from ``signoff sim`` with the configuration above,
 2026-12-20. ``signoff sim`` with ``--schematic`` on the same configuration
 gives the schematic columns to the last printed digit.
+
+Toggling data
+-------------
+
+With data that changes, a TSEL gate recovers little. When an output rises,
+its new high level is charged from the reference through the function block,
+and when it falls, the restoring pair discharges it to ground, so the output's
+charge passes from PREF to VSS once per toggle. ``benches/study/tsel_toggle_energy.sp`` runs
+tsel_pbuf and tsel_pao21 each from its own PHI, PREF and VDD sources with
+15 fF per output, inputs at vnref and vdd changing at the start of each
+crest, and takes the net energy per cycle over those three sources across 16
+cycles. The figures below are from ``signoff sim`` of a scratch configuration
+that includes ``signoff/ecotone.toml`` and adds the deck, on the extracted
+netlists (2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - fJ per cycle
+     - typ
+     - slow
+   * - tsel_pbuf, A toggling every period
+     - 28.2
+     - 22.1
+   * - tsel_pao21, B toggling, A = C = 0
+     - 36.7
+     - 29.4
+   * - tsel_pao21, the eight vectors in turn (Y 01010111)
+     - 30.0
+     - 23.9
+
+Charging 15 fF to vpref from PREF draws C vpref^2 = 16.5 fJ at typ. With
+the data toggling every period, one of the two outputs rises in every period,
+so 16.5 fJ of tsel_pbuf's 28.2 fJ go into the loads. We have not split the
+rest between the internal nodes, the latch and the current through the
+restoring pair while the outputs cross. The buffer's earlier figure of 24 fJ came from
+``benches/study/tsel_latch_enable.sp``, whose inputs swing from 0 rather
+than from vnref.
 
 Against a static XOR
 --------------------
