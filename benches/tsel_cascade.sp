@@ -1,5 +1,6 @@
 * tsel_cascade: tsel_pbuf, tsel_nbuf, tsel_pbuf under a ramped PHI, sequence 01110111, and tsel_pao21,
-* tsel_nbuf, tsel_pbuf over the eight input vectors
+* tsel_nbuf, tsel_pbuf over the eight input vectors, and two tsel_pbuf, tsel_nxor2, tsel_pbuf over the
+* four input pairs
 
 .param period=10n edge=50p
 
@@ -33,6 +34,19 @@ vicn icn 0 pwl(0 {vdd} {0.5*period} {vdd} {0.5*period+edge} 0
 + {1.5*period} 0 {1.5*period+edge} {vdd} {3.5*period} {vdd} {3.5*period+edge} 0
 + {6.5*period} 0 {6.5*period+edge} {vdd})
 
+* Inputs of the tsel_nxor2 cascade: (A, B) takes 00 01 11 10 00 11 01 10, each pair twice, so that
+* Y = A xor B reads 01010011
+vxa xa 0 pwl(0 0 {1.5*period} 0 {1.5*period+edge} {vdd} {3.5*period} {vdd} {3.5*period+edge} 0
++ {4.5*period} 0 {4.5*period+edge} {vdd} {5.5*period} {vdd} {5.5*period+edge} 0
++ {6.5*period} 0 {6.5*period+edge} {vdd})
+vxan xan 0 pwl(0 {vdd} {1.5*period} {vdd} {1.5*period+edge} 0 {3.5*period} 0 {3.5*period+edge} {vdd}
++ {4.5*period} {vdd} {4.5*period+edge} 0 {5.5*period} 0 {5.5*period+edge} {vdd}
++ {6.5*period} {vdd} {6.5*period+edge} 0)
+vxb xb 0 pwl(0 0 {0.5*period} 0 {0.5*period+edge} {vdd} {2.5*period} {vdd} {2.5*period+edge} 0
++ {4.5*period} 0 {4.5*period+edge} {vdd} {6.5*period} {vdd} {6.5*period+edge} 0)
+vxbn xbn 0 pwl(0 {vdd} {0.5*period} {vdd} {0.5*period+edge} 0 {2.5*period} 0 {2.5*period+edge} {vdd}
++ {4.5*period} {vdd} {4.5*period+edge} 0 {6.5*period} 0 {6.5*period+edge} {vdd})
+
 * Cascades, 15 fF on every output
 x1 vdd 0 phi pref a an p1 p1n tsel_pbuf
 x2 vdd 0 phi nref p1 p1n n2 n2n tsel_nbuf
@@ -52,6 +66,18 @@ c5 n5 0 15f
 c5n n5n 0 15f
 c6 p6 0 15f
 c6n p6n 0 15f
+x7 vdd 0 phi pref xa xan p7 p7n tsel_pbuf
+x8 vdd 0 phi pref xb xbn p8 p8n tsel_pbuf
+x9 vdd 0 phi nref p7 p7n p8 p8n n9 n9n tsel_nxor2
+x10 vdd 0 phi pref n9 n9n p10 p10n tsel_pbuf
+c7 p7 0 15f
+c7n p7n 0 15f
+c8 p8 0 15f
+c8n p8n 0 15f
+c9 n9 0 15f
+c9n n9n 0 15f
+c10 p10 0 15f
+c10n p10n 0 15f
 
 .control
 tran 10p 90n
@@ -60,6 +86,9 @@ tran 10p 90n
 * A bit reads right when the true rail is above vdd/2 and the complement below it
 compose bits values 0 1 1 1 0 1 1 1
 compose sums values 0 1 0 1 0 1 1 1
+compose xa values 0 0 1 1 0 1 0 1
+compose xb values 0 1 1 0 0 1 1 0
+compose xors values 0 1 0 1 0 0 1 1
 let period = 10n
 let half = v(vdd)[0] / 2
 let wrong_bits = 0
@@ -67,10 +96,19 @@ let worst_margin = 10
 let k = 0
 while k < 8
   let stage = 0
-  while stage < 6
+  while stage < 10
     let want = bits[k]
     if stage > 2
       let want = sums[k]
+    end
+    if stage = 6
+      let want = xa[k]
+    end
+    if stage = 7
+      let want = xb[k]
+    end
+    if stage > 7
+      let want = xors[k]
     end
     if stage = 0
       let at = (k + 0.7) * period
@@ -101,6 +139,26 @@ while k < 8
       let at = (k + 1.7) * period
       meas tran high find v(p6) at=$&at
       meas tran low find v(p6n) at=$&at
+    end
+    if stage = 6
+      let at = (k + 0.7) * period
+      meas tran high find v(p7) at=$&at
+      meas tran low find v(p7n) at=$&at
+    end
+    if stage = 7
+      let at = (k + 0.7) * period
+      meas tran high find v(p8) at=$&at
+      meas tran low find v(p8n) at=$&at
+    end
+    if stage = 8
+      let at = (k + 1.2) * period
+      meas tran high find v(n9) at=$&at
+      meas tran low find v(n9n) at=$&at
+    end
+    if stage = 9
+      let at = (k + 1.7) * period
+      meas tran high find v(p10) at=$&at
+      meas tran low find v(p10n) at=$&at
     end
     let sense = 2 * want - 1
     let margin = (high - half) * sense

@@ -31,6 +31,15 @@ cy y 0 15f
 cyn yn 0 15f
 .ends
 
+.subckt hold_nxor2 a an b bn y yn
+vphi phi 0 pulse({vdd} 0 {period/4} {period/4} {period/4} {period/4} {period})
+vref ref 0 {vnref}
+vdd vdd 0 {vdd}
+x1 vdd 0 phi ref a an b bn y yn tsel_nxor2
+cy y 0 15f
+cyn yn 0 15f
+.ends
+
 .subckt hold_pao21 a an b bn c cn y yn
 vphi phi 0 pulse(0 {vdd} {period/4} {period/4} {period/4} {period/4} {period})
 vref ref 0 {vpref}
@@ -56,6 +65,12 @@ xpao21_a1b0c1 p_high p_low p_low p_high p_high p_low pao21_a1b0c1_y pao21_a1b0c1
 xpao21_a1b1c0 p_high p_low p_high p_low p_low p_high pao21_a1b1c0_y pao21_a1b1c0_yn hold_pao21
 xpao21_a1b1c1 p_high p_low p_high p_low p_high p_low pao21_a1b1c1_y pao21_a1b1c1_yn hold_pao21
 
+* tsel_nxor2 at every (A, B)
+xnxor2_a0b0 n_low n_high n_low n_high nxor2_a0b0_y nxor2_a0b0_yn hold_nxor2
+xnxor2_a0b1 n_low n_high n_high n_low nxor2_a0b1_y nxor2_a0b1_yn hold_nxor2
+xnxor2_a1b0 n_high n_low n_low n_high nxor2_a1b0_y nxor2_a1b0_yn hold_nxor2
+xnxor2_a1b1 n_high n_low n_high n_low nxor2_a1b1_y nxor2_a1b1_yn hold_nxor2
+
 .control
 tran 5p 60n
 
@@ -66,9 +81,9 @@ let cycles = 4
 let start = 2 * period
 let stop = 6 * period
 
-* Y wanted per gate; pao21 reads A C + B
-compose wants values 0 1 0 1 0 0 1 1 0 1 1 1
-compose n_gates values 0 0 1 1 0 0 0 0 0 0 0 0
+* Y wanted per gate; pao21 reads A C + B and nxor2 A xor B
+compose wants values 0 1 0 1 0 0 1 1 0 1 1 1 0 1 1 0
+compose n_gates values 0 0 1 1 0 0 0 0 0 0 0 0 1 1 1 1
 let level = v(p_high)[0]
 let pref_level = v(n_high)[0]
 let nref_level = v(p_low)[0]
@@ -76,7 +91,7 @@ let nref_level = v(p_low)[0]
 * Output bars: P outputs 0.12 V and vpref - 0.1, N outputs vnref + 0.1 and vdd - 0.12
 let failed = 0
 let k = 0
-foreach gate pbuf_a0 pbuf_a1 nbuf_a0 nbuf_a1 pao21_a0b0c0 pao21_a0b0c1 pao21_a0b1c0 pao21_a0b1c1 pao21_a1b0c0 pao21_a1b0c1 pao21_a1b1c0 pao21_a1b1c1
+foreach gate pbuf_a0 pbuf_a1 nbuf_a0 nbuf_a1 pao21_a0b0c0 pao21_a0b0c1 pao21_a0b1c0 pao21_a0b1c1 pao21_a1b0c0 pao21_a1b0c1 pao21_a1b1c0 pao21_a1b1c1 nxor2_a0b0 nxor2_a0b1 nxor2_a1b0 nxor2_a1b1
   let low_bar = 0.12
   let high_bar = pref_level - 0.1
   let crest = 5.7 * period
@@ -115,14 +130,14 @@ end
 
 if failed = 0
   let worst_energy_fj = pbuf_a0_fj
-  foreach gate pbuf_a1 nbuf_a0 nbuf_a1 pao21_a0b0c0 pao21_a0b0c1 pao21_a0b1c0 pao21_a0b1c1 pao21_a1b0c0 pao21_a1b0c1 pao21_a1b1c0 pao21_a1b1c1
+  foreach gate pbuf_a1 nbuf_a0 nbuf_a1 pao21_a0b0c0 pao21_a0b0c1 pao21_a0b1c0 pao21_a0b1c1 pao21_a1b0c0 pao21_a1b0c1 pao21_a1b1c0 pao21_a1b1c1 nxor2_a0b0 nxor2_a0b1 nxor2_a1b0 nxor2_a1b1
 * ngspice leaves {$gate} unexpanded in an if, so the figure is copied first
     let energy = {$gate}_fj
     if energy > worst_energy_fj
       let worst_energy_fj = energy
     end
   end
-  foreach gate pbuf_a0 pbuf_a1 nbuf_a0 nbuf_a1 pao21_a0b0c0 pao21_a0b0c1 pao21_a0b1c0 pao21_a0b1c1 pao21_a1b0c0 pao21_a1b0c1 pao21_a1b1c0 pao21_a1b1c1
+  foreach gate pbuf_a0 pbuf_a1 nbuf_a0 nbuf_a1 pao21_a0b0c0 pao21_a0b0c1 pao21_a0b1c0 pao21_a0b1c1 pao21_a1b0c0 pao21_a1b0c1 pao21_a1b1c0 pao21_a1b1c1 nxor2_a0b0 nxor2_a0b1 nxor2_a1b0 nxor2_a1b1
     print {$gate}_fj
   end
   print worst_energy_fj

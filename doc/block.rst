@@ -4,7 +4,7 @@ Routed block
 The pipe block (``block/pipe``) is the library's routed block. It carries
 four bits from launch flops through a TSEL P, N, P pipeline into capture
 flops, so it uses every row cell drawn so far: ec_sdfrq_dr, tsel_pbuf,
-tsel_nbuf, tsel_pao21, ec_cdfrq, ec_edfsq and ec_tap. OpenROAD-flow-scripts places and routes it
+tsel_nbuf, tsel_pao21, tsel_nxor2, ec_cdfrq, ec_edfsq and ec_tap. OpenROAD-flow-scripts places and routes it
 with ``make block``, and the ``routed`` check of ``signoff run`` runs the
 kit's DRC and LVS on the result (``build/block/pipe/6_final.odb`` and
 ``6_final.gds``).
@@ -17,8 +17,9 @@ tsel_pbuf. Y and YN of each stage drive A and AN of the next, and the last
 tsel_pbuf drives D and DN of an ec_cdfrq. The launch flops form one scan
 chain: SI of bit 0 comes from the block input, and Q of each flop feeds SI
 of the next. Bit 0's first stage is a tsel_pao21 on the launch flops of bits
-0, 1 and 2 (A, B and C), so Q[0] carries D[0] D[2] + D[1] where the other
-bits carry their own D. The netlist ``block/pipe/pipe.v`` is structural, so synthesis is
+0, 1 and 2 (A, B and C), and bit 1's second stage is a tsel_nxor2 on the
+first stages of bits 1 and 2. Q[0] therefore carries D[0] D[2] + D[1] and
+Q[1] carries D[1] xor D[2], where the other bits carry their own D. The netlist ``block/pipe/pipe.v`` is structural, so synthesis is
 skipped.
 
 An ec_edfsq holds the valid flag inverted (VN). RN sets it, so the block reads

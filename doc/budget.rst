@@ -189,12 +189,13 @@ the cla4 block.
      - D and DE decide the next state, and SN adds recovery and removal
        (2-core CI run of commit 3a35ddc)
    * - tsel_pao21
-     - 400, spent 776
-     - three input pairs against tsel_pbuf's one; went past its line by 376,
-       taken from the time kept for the cla4 block
+     - 400, spent 507
+     - three input pairs against tsel_pbuf's one; 776 with the full constraint
+       grid, 507 with setup and hold at PHI's middle slew only
    * - tsel_nxor2
-     - 300
-     - two input pairs
+     - 300, spent 595
+     - two input pairs, each deciding in two side states; data arcs 247,
+       searches 228
    * - ec_inv_2
      - 50
      - delay and slew tables only
@@ -212,10 +213,14 @@ A cell that goes past its budget must cut its own run count (side states,
 table sizes or search ranges) before it lands, or take the time from
 another cell's line in this table.
 
-tsel_pao21 took its overrun from the time kept for the cla4 block, which
-leaves that block about 500 worker-seconds with its sign-off share, too
+The two gates with several input pairs went past their lines by 402
+worker-seconds together, after their setup and hold were cut to PHI's middle
+slew (the 1.5 ns of the block's 100 MHz power clock; the buffers keep three
+slews). The overrun is taken from the time kept for the cla4 block, which
+leaves that block about 300 worker-seconds with its sign-off share, too
 little for the block's own flow and vector runs. Before the cla4 block lands
-the hour needs a cut elsewhere. The largest candidates are the latch
-constraint tables (three PHI slews, where the block's 100 MHz PHI needs one)
-and the arcs check of ``signoff run`` (683 s on two cores), which simulates
-every table again.
+the hour needs a cut elsewhere. The largest candidates are the data arcs of
+the gates in every deciding side state and the arcs check of ``signoff run``
+(683 s on two cores), which simulates every table again. These figures are
+from ``make characterise`` on eight workers (469 runs, 3,741 worker-seconds
+for the eight cells), which reads higher than a 2-core run of the same decks.

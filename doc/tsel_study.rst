@@ -630,6 +630,37 @@ static path that a higher frequency would hide. Most of it is drawn from VDD
 through the restoring pair, which charges every rising output. PHI nets only
 1.7 to 2.1 fJ per cycle and gives back about 60% of what it delivers.
 
+Where the recovery stops
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+We probed the cascade of the tsel_cascade bench on schematics at typ and
+100 MHz, reading the outputs through one period (``benches/tsel_cascade.sp``
+with its control block replaced by readings every T/4, 2026-12-20). A P output
+that holds a 1 stays at vpref through the crest only while the next input
+agrees with it. When the input changes at the start of the crest, the
+output's enable opens, and the latch joins it to PHI, so it rises with PHI
+from 1.05 to 1.20 V by the end of the crest. In tsel_nxor2 the output that
+holds a 0 sits at vnref (0.15 V) at the crest and follows PHI down in the
+trough only part of the way, to 0.07 to 0.10 V. Neither output follows PHI
+over its whole swing.
+
+Two things limit the recovery at 1.2 V. First, a latch device can follow PHI
+only while its gate drive lasts. The PMOS of a P gate has its gate at the
+low output, so an output falling with PHI stops near |Vtp| above ground, and
+the NMOS of an N gate stops near Vtn below vdd for an output rising with PHI.
+The charge below that level is not returned. Second, the new high level of a
+P output is charged from PREF, and a rising N output is charged from VDD
+through the restoring pair, as the breakdown above shows for tsel_nxor2 (VDD
+14.6 to 15.5 fJ of 14.0 to 15.3 fJ net). The restoring pair was added
+because the paper's gates do not regenerate at 1.2 V (design review R1), and
+it is also the path by which most of the energy is drawn.
+
+The rising output of tsel_nxor2 is also slow. At slow and 280 MHz, and at typ
+and 400 MHz, it is still below vdd/2 at the end of the crest (0.49 and
+0.54 V) and reaches its level only in the trough, so at those frequencies a
+P stage that closes early in PHI's rise could read it wrong. The cascade
+benches run at 100 MHz and do not test this.
+
 Findings
 --------
 

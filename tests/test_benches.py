@@ -50,12 +50,13 @@ def test_missing_netlist_fails(tmp_path, deck):
 
 
 # tsel_cascade: a stand-in that follows its inputs at once reads a later bit in every hold
-# phase, the next one in the first two stages (read at k + 0.7 and k + 1.2 periods) and the
-# one after in the third (k + 1.7). Over 01110111 that is wrong at 3 bits in each stage; over
-# tsel_pao21's 01010111 at 5, 5 and 1: 9 + 11
+# phase, the next one in the first P and the N stage (read at k + 0.7 and k + 1.2 periods) and
+# the one after in the last P stage (k + 1.7). Over 01110111 that is wrong at 3 bits in each
+# stage; over tsel_pao21's 01010111 at 5, 5 and 1; in the xor cascade at 5 (A 00110101) and
+# 4 (B 01100110) in the two first P stages, then 5 and 3 over 01010011: 9 + 11 + 17
 def test_cascade_counts_wrong_bits(tmp_path):
     figures = run_deck(BENCHES / "tsel_cascade.sp", CASES / "cascade_wire.spice", 1.2, tmp_path)
-    assert figures["wrong_bits"] == 20
+    assert figures["wrong_bits"] == 37
 
 
 def test_cascade_ideal_stages(tmp_path):
@@ -81,9 +82,13 @@ def test_cascade_worst_margin_either_rail(tmp_path, params):
 
 @pytest.mark.parametrize("scale, wrong", [
     # the first stage's true rail sits exactly at vdd/2, so every 1 reads wrong in every stage:
-    # six of 01110111 and five of 01010111, three stages each
-    (0.5, 33),
-    (0.79, 11),  # only the third stage falls below vdd/2 (0.79^3 * 1.2 V = 0.592 V)
+    # six of 01110111 and five of 01010111, three stages each, and four of each of A, B and
+    # 01010011 in the xor cascade's four stages; there the complement of 1 xor 1, the larger
+    # of two true rails at vdd/2, sits at vdd/2 too, wrong at two bits in each of the last two
+    # stages: 18 + 15 + 16 + 4
+    (0.5, 53),
+    # only the last stage falls below vdd/2 (0.79^3 * 1.2 V = 0.592 V): 6 + 5 + 4
+    (0.79, 15),
     (0.80, 0),   # 0.80^3 * 1.2 V = 0.614 V
 ])
 def test_cascade_margin_limit(tmp_path, scale, wrong):

@@ -204,7 +204,8 @@ def test_screened_input_searches_the_rest_in_its_greatest_state():
         passing = -1.0e-9 if dict(point[4]) == {"A": False, "C": True} else -1.2e-9
         job.brackets["hold"][point] = [(passing - 0.1e-9, False), (passing, True)]
     points = job.greatest_points("hold")
-    assert len(points) == 2 * 5 and all(dict(point[4]) == {"A": False, "C": True} for point in points)
+    # the rest of a gate's grid is the middle PHI slew with the slow data edge, for either edge
+    assert len(points) == 2 * 1 and all(dict(point[4]) == {"A": False, "C": True} for point in points)
 
 
 def test_window_of_a_gate_search():
@@ -227,12 +228,11 @@ def test_gate_decks_hold_every_pair():
 
 
 def test_leakage_states_of_a_gate():
+    # a gate with several input pairs is taken open only, at each of its eight vectors
     states = latch.leakage_states(pao21_cell())
-    assert len(states) == 12
+    assert len(states) == 8
     assert states[0][0] == "!PHI&!A&AN&!B&BN&!C&CN"
-    assert [when for when, clock_open, _, _ in states if not clock_open] == [
-        "PHI&!A&AN&!B&BN&!C&CN&!IQ", "PHI&!A&AN&!B&BN&!C&CN&IQ", "PHI&!A&AN&B&!BN&!C&CN&!IQ",
-        "PHI&!A&AN&B&!BN&!C&CN&IQ"]
+    assert all(clock_open for _, clock_open, _, _ in states)
 
 
 # ngspice output
@@ -327,3 +327,9 @@ def test_corners_from_the_locked_limits():
 def test_group_name_drops_the_corner_and_the_numbers():
     assert group_name("typ_1p20V_25C.ec_cdfrq.search.3.1") == "ec_cdfrq.search"
     assert group_name("slow_1p08V_125C.tsel_pbuf.leakage") == "tsel_pbuf.leakage"
+
+
+def test_gate_constraints_at_the_middle_phi_slew_only():
+    # the buffers keep the whole grid
+    assert latch.constraint_grid(pao21_cell()) == [(1, 0), (1, 1)]
+    assert len(latch.constraint_grid()) == len(latch.CLOCK_SLEWS) * len(latch.CONSTRAINT_DATA_SLEWS)

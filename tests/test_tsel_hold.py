@@ -17,6 +17,9 @@ GATES = {"pbuf_a0": ("pbuf", ""), "pbuf_a1": ("pbuf", "a"), "nbuf_a0": ("nbuf", 
 for vector in range(8):
     a, b, c = (vector >> 2) & 1, (vector >> 1) & 1, vector & 1
     GATES[f"pao21_a{a}b{b}c{c}"] = ("pao21", "a" * a + "b" * b + "c" * c)
+for vector in range(4):
+    a, b = (vector >> 1) & 1, vector & 1
+    GATES[f"nxor2_a{a}b{b}"] = ("nxor2", "a" * a + "b" * b)
 
 
 def stand_in_params(values):
@@ -31,7 +34,7 @@ def hand_energy(values, vdd, vpref, vnref):
     figures = {}
     for instance, (gate, ones) in GATES.items():
         settings = values[gate]
-        reference = vnref if gate == "nbuf" else vpref
+        reference = vnref if gate in ("nbuf", "nxor2") else vpref
         conductance = settings["ref_g"] + sum(settings.get(f"ref_g{name}", 0) for name in ones)
         joules = (reference ** 2 * conductance + vdd ** 2 * settings["vdd_g"]
                   + vdd ** 2 * settings["phi_g"] * 5 / 12) * PERIOD
@@ -39,11 +42,12 @@ def hand_energy(values, vdd, vpref, vnref):
     return figures
 
 
-def only_reference(pbuf=0, nbuf=0, pao21=0, weights=(0, 0, 0)):
+def only_reference(pbuf=0, nbuf=0, pao21=0, weights=(0, 0, 0), nxor2=0, nxor2_weights=(0, 0)):
     """Stand-in settings with nothing but a reference conductance on each gate."""
     values = {gate: {"ref_g": conductance, "vdd_g": 0, "phi_g": 0, "phi_c": 0}
-              for gate, conductance in (("pbuf", pbuf), ("nbuf", nbuf), ("pao21", pao21))}
+              for gate, conductance in (("pbuf", pbuf), ("nbuf", nbuf), ("pao21", pao21), ("nxor2", nxor2))}
     values["pao21"].update(zip(("ref_ga", "ref_gb", "ref_gc"), weights))
+    values["nxor2"].update(zip(("ref_ga", "ref_gb"), nxor2_weights))
     return values
 
 
@@ -52,6 +56,7 @@ MIXED = {
     "nbuf": {"ref_g": 400e-9, "ref_ga": 600e-9, "vdd_g": 3e-9, "phi_g": 6e-9, "phi_c": 2e-15},
     "pao21": {"ref_g": 10e-9, "ref_ga": 20e-9, "ref_gb": 40e-9, "ref_gc": 80e-9, "vdd_g": 4e-9,
               "phi_g": 2e-9, "phi_c": 3e-15},
+    "nxor2": {"ref_g": 300e-9, "ref_ga": 500e-9, "ref_gb": 700e-9, "vdd_g": 2e-9, "phi_g": 5e-9, "phi_c": 2e-15},
 }
 
 
@@ -75,12 +80,17 @@ def test_capacitor_on_phi_nets_zero(tmp_path):
 
 
 @pytest.mark.parametrize("largest, values", [
-    ("pbuf_a0", only_reference(pbuf=200e-9, nbuf=2e-6, pao21=20e-9, weights=(10e-9, 20e-9, 40e-9))),
-    ("nbuf_a1", only_reference(pbuf=20e-9, nbuf=10e-6, pao21=20e-9, weights=(10e-9, 20e-9, 40e-9))),
-    ("pao21_a1b1c1", only_reference(pbuf=20e-9, nbuf=2e-6, pao21=20e-9, weights=(30e-9, 60e-9, 90e-9))),
+    ("pbuf_a0", only_reference(pbuf=200e-9, nbuf=2e-6, pao21=20e-9, weights=(10e-9, 20e-9, 40e-9),
+                               nxor2=2e-6)),
+    ("nbuf_a1", only_reference(pbuf=20e-9, nbuf=10e-6, pao21=20e-9, weights=(10e-9, 20e-9, 40e-9),
+                               nxor2=2e-6)),
+    ("pao21_a1b1c1", only_reference(pbuf=20e-9, nbuf=2e-6, pao21=20e-9, weights=(30e-9, 60e-9, 90e-9),
+                                    nxor2=2e-6)),
+    ("nxor2_a1b1", only_reference(pbuf=20e-9, nbuf=2e-6, pao21=20e-9, weights=(10e-9, 20e-9, 40e-9),
+                                  nxor2=2e-6, nxor2_weights=(4e-6, 6e-6))),
 ])
 def test_worst_is_the_largest_instance(tmp_path, largest, values):
-    # pbuf_a0 is scanned first and pao21_a1b1c1 last
+    # pbuf_a0 is scanned first and nxor2_a1b1 last
     if largest == "pbuf_a0":
         values["pbuf"]["ref_ga"] = -100e-9
     if largest == "nbuf_a1":
@@ -99,7 +109,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 @pytest.mark.parametrize("phase", ["crest", "trough"])
-@pytest.mark.parametrize("gate", ["pbuf", "nbuf", "pao21"])
+@pytest.mark.parametrize("gate", ["pbuf", "nbuf", "pao21", "nxor2"])
 def test_wrong_output_prints_no_figure(tmp_path, gate, phase):
     output = run_ngspice(DECK, STAND_INS, 1.2, tmp_path, f".param {gate}_wrong_{phase}=1")
     assert figures_of(output) == {}
@@ -113,6 +123,7 @@ def test_wrong_output_prints_no_figure(tmp_path, gate, phase):
     ("pbuf", 0.09, True), ("pbuf", 0.11, False),
     ("pao21", 0.09, True), ("pao21", 0.11, False),
     ("nbuf", 0.11, True), ("nbuf", 0.13, False),
+    ("nxor2", 0.11, True), ("nxor2", 0.13, False),
 ])
 def test_high_output_bar(tmp_path, gate, droop, passes):
     figures = run_deck(DECK, STAND_INS, 1.2, tmp_path, f".param {gate}_droop={droop}")

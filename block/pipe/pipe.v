@@ -1,7 +1,8 @@
 // pipe: four bits launched by a scan chain of ec_sdfrq_dr, carried through a
 // TSEL P, N, P pipeline and captured by ec_cdfrq. Bit 0's first stage is a
-// tsel_pao21, so Q[0] carries D[0] D[2] + D[1]. VN is high while Q is not
-// valid: after reset, and after an edge enabled by DE with SE high.
+// tsel_pao21 and bit 1's second a tsel_nxor2, so Q[0] carries D[0] D[2] + D[1]
+// and Q[1] carries D[1] xor D[2]. VN is high while Q is not valid: after
+// reset, and after an edge enabled by DE with SE high.
 module pipe (CK, PHI, RN, SE, SI, DE, D, Q, SO, VN);
   input CK, PHI, RN, SE, SI, DE;
   input [3:0] D;
@@ -26,7 +27,8 @@ module pipe (CK, PHI, RN, SE, SI, DE, D, Q, SO, VN);
   tsel_pbuf stage1_3 (.PHI(PHI), .A(SO), .AN(launch_n[3]), .Y(stage1[3]), .YN(stage1_n[3]));
 
   tsel_nbuf stage2_0 (.PHI(PHI), .A(stage1[0]), .AN(stage1_n[0]), .Y(stage2[0]), .YN(stage2_n[0]));
-  tsel_nbuf stage2_1 (.PHI(PHI), .A(stage1[1]), .AN(stage1_n[1]), .Y(stage2[1]), .YN(stage2_n[1]));
+  tsel_nxor2 stage2_1 (.PHI(PHI), .A(stage1[1]), .AN(stage1_n[1]), .B(stage1[2]), .BN(stage1_n[2]),
+                      .Y(stage2[1]), .YN(stage2_n[1]));
   tsel_nbuf stage2_2 (.PHI(PHI), .A(stage1[2]), .AN(stage1_n[2]), .Y(stage2[2]), .YN(stage2_n[2]));
   tsel_nbuf stage2_3 (.PHI(PHI), .A(stage1[3]), .AN(stage1_n[3]), .Y(stage2[3]), .YN(stage2_n[3]));
 

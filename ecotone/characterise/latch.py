@@ -45,6 +45,9 @@ ROUNDS = 2
 # through two series devices), so the window spans 1.8 ns.
 WINDOW_SEARCH = {"below": 0.7e-9, "above": 1.1e-9, "first": 3, "refine": 1, "rounds": 5, "base": 0.3e-9,
                  "clock": 0.41, "data": 0.35}
+# N gates close on PHI's falling ramp sooner: tsel_nbuf's setup is 0.35 ns + 0.25 of the clock ramp, and the
+# same window is placed around that
+N_WINDOW_SEARCH = {**WINDOW_SEARCH, "base": 0.35e-9, "clock": 0.25}
 
 
 # Gate functions: true input to complement, the output Y as a function of the true inputs, and its Liberty text
@@ -54,6 +57,8 @@ LATCHES = {
     "tsel_pao21": {"inputs": {"A": "AN", "B": "BN", "C": "CN"},
                    "function": lambda v: (v["A"] and v["C"]) or v["B"], "text": "(A & C) | B",
                    "search": WINDOW_SEARCH, "screen": True},
+    "tsel_nxor2": {"inputs": {"A": "AN", "B": "BN"}, "function": lambda v: v["A"] != v["B"], "text": "A ^ B",
+                   "search": N_WINDOW_SEARCH, "screen": True},
 }
 
 
@@ -379,8 +384,11 @@ def enable_arc_runs(cell, corner, prefix, states=None, grid=None):
     return runs
 
 
-def constraint_grid():
-    return [(clock, data) for clock in range(len(CLOCK_SLEWS)) for data in range(len(CONSTRAINT_DATA_SLEWS))]
+def constraint_grid(cell=None):
+    """(clock slew, data slew) of each constraint point. A gate with several input pairs takes its setup and hold
+    at the middle PHI slew only, the 1.5 ns of the block's 100 MHz power clock, to keep within its run budget."""
+    clocks = [SCREEN_CONSTRAINT[0]] if cell is not None and cell.screen else range(len(CLOCK_SLEWS))
+    return [(clock, data) for clock in clocks for data in range(len(CONSTRAINT_DATA_SLEWS))]
 
 
 def search_range(cell, kind, point):
@@ -512,10 +520,15 @@ def leakage_deck(cell, corner, title):
 
 def leakage_states(cell):
     """(when, transparent, vector, stored): open at every vector, and closed with either stored level at the
-    first vector of each output level."""
+    first vector of each output level. A gate with several input pairs is taken open only. Its latch paths are
+    enabled by copies of the other output's function block, so while it is closed its outputs are held by a
+    loop of the restoring pair and one latch device, and the operating point of tsel_nxor2 settles between the
+    rails there whatever the node set (both outputs near 0.53 and 1.10 V at typ)."""
     clock = cell.clock if cell.transparent_high else f"!{cell.clock}"
     closed = f"!{cell.clock}" if cell.transparent_high else cell.clock
     states = [(f"{clock}&{pair_label(cell, state)}", True, state, cell.value(state)) for state in vectors(cell)]
+    if cell.screen:
+        return states
     for level in (False, True):
         state = first_vector(cell, level)
         for stored in (False, True):
@@ -663,6 +676,7 @@ def liberty_cell(cell, data_figures, enable_figures, constraints, capacitances, 
     power_pin, ground_pin = cell.output_pins
     clock_power = lib.Power(_passive(CLOCK_SLEWS, passive[cell.clock], True))
     pins = [lib.Pin(cell.clock, "input", capacitances[cell.clock], clock=True, powers=[clock_power])]
+    clocks = sorted({clock for clock, _ in constraint_grid(cell)})
     for data, complement in cell.pairs.items():
         for pin, same_sense in ((data, True), (complement, False)):
             timings = []
@@ -672,8 +686,9 @@ def liberty_cell(cell, data_figures, enable_figures, constraints, capacitances, 
                     constraint_rising = data_rising if same_sense else not data_rising
                     name = "rise_constraint" if constraint_rising else "fall_constraint"
                     values = [[constraints[kind][data][(i, j, data_rising)] * 1e9
-                               for j in range(len(CONSTRAINT_DATA_SLEWS))] for i in range(len(CLOCK_SLEWS))]
-                    tables[name] = lib.Table("constraint", CLOCK_SLEWS, CONSTRAINT_DATA_SLEWS, values)
+                               for j in range(len(CONSTRAINT_DATA_SLEWS))] for i in clocks]
+                    tables[name] = lib.Table("constraint", [CLOCK_SLEWS[i] for i in clocks], CONSTRAINT_DATA_SLEWS,
+                                             values)
                 tables = {name: tables[name] for name in ("rise_constraint", "fall_constraint")}
                 timings.append(lib.Timing(cell.clock, f"{kind}_{cell.closing_edge}", tables))
             powers = [lib.Power(_passive(DATA_SLEWS, passive[data], same_sense))]

@@ -107,7 +107,8 @@ class Job:
         self.rounds = self.search_rounds * (2 if self.screened else 1)
         self.brackets = {kind: {} for kind in ("setup", "hold")}
         self.offsets = {kind: {} for kind in ("setup", "hold")}
-        first = _points([(pin, side) for pin, side in searches if pin not in self.screened])
+        first = _points([(pin, side) for pin, side in searches if pin not in self.screened],
+                        latch.constraint_grid(cell))
         first += _points([(pin, side) for pin, side in searches if pin in self.screened], [latch.SCREEN_CONSTRAINT])
         self._start_searches(first)
         self.runs = {}
@@ -234,7 +235,7 @@ class Job:
     def greatest_points(self, kind):
         """The rest of each screened input's table, in the side state with the greatest constraint at the screen
         point, for each edge."""
-        rest = [point for point in latch.constraint_grid() if point != latch.SCREEN_CONSTRAINT]
+        rest = [point for point in latch.constraint_grid(self.cell) if point != latch.SCREEN_CONSTRAINT]
         by_state = {}
         for point, pairs in self.brackets[kind].items():
             clock, data, rising, pin, side = point

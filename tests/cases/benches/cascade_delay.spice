@@ -33,3 +33,15 @@ rcnd cnd 0 50
 by Y 0 v={true_scale}*((1-{ab_swap})*max(min(v(ad),v(cd)),v(bd))+{ab_swap}*max(min(v(bd),v(cd)),v(ad)))
 byn YN 0 v={complement_scale}*((1-{ab_swap})*min(v(bnd),max(v(and),v(cnd)))+{ab_swap}*min(v(and),max(v(bnd),v(cnd))))
 .ends tsel_pao21
+.subckt tsel_nxor2 VDD VSS PHI NREF A AN B BN Y YN
+tdelaya A 0 ad 0 z0=50 td=5n
+tdelayan AN 0 and 0 z0=50 td=5n
+tdelayb B 0 bd 0 z0=50 td=5n
+tdelaybn BN 0 bnd 0 z0=50 td=5n
+rad ad 0 50
+rand and 0 50
+rbd bd 0 50
+rbnd bnd 0 50
+by Y 0 v={true_scale}*max(min(v(ad),v(bnd)),min(v(and),v(bd)))
+byn YN 0 v={complement_scale}*max(min(v(ad),v(bd)),min(v(and),v(bnd)))
+.ends tsel_nxor2

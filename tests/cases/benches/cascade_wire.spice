@@ -11,3 +11,7 @@ byn YN 0 v=v(AN)
 by Y 0 v=max(min(v(A),v(C)),v(B))
 byn YN 0 v=min(v(BN),max(v(AN),v(CN)))
 .ends tsel_pao21
+.subckt tsel_nxor2 VDD VSS PHI NREF A AN B BN Y YN
+by Y 0 v=max(min(v(A),v(BN)),min(v(AN),v(B)))
+byn YN 0 v=max(min(v(A),v(B)),min(v(AN),v(BN)))
+.ends tsel_nxor2

@@ -7,6 +7,8 @@
 .param nbuf_wrong_crest=0 nbuf_wrong_trough=0 nbuf_droop=0
 .param pao21_ref_g=10n pao21_ref_ga=0 pao21_ref_gb=0 pao21_ref_gc=0 pao21_vdd_g=0 pao21_phi_g=0 pao21_phi_c=1f
 .param pao21_wrong_crest=0 pao21_wrong_trough=0 pao21_droop=0
+.param nxor2_ref_g=10n nxor2_ref_ga=0 nxor2_ref_gb=0 nxor2_vdd_g=0 nxor2_phi_g=0 nxor2_phi_c=1f
+.param nxor2_wrong_crest=0 nxor2_wrong_trough=0 nxor2_droop=0
 
 * P outputs sit at 0 and PREF
 .subckt tsel_pbuf VDD VSS PHI PREF A AN Y YN
@@ -41,4 +43,16 @@ bflip flip VSS v={pao21_wrong_crest} * (v(PHI) > v(VDD) / 2) + {pao21_wrong_trou
 bsum sum VSS v=(v(A) > v(AN)) * (v(C) > v(CN)) + (v(B) > v(BN)) > 0.5
 by Y VSS v=(v(PREF) - {pao21_droop}) * abs(v(sum) - v(flip))
 byn YN VSS v=v(PREF) - {pao21_droop} - v(Y)
+.ends
+
+* Y = A xor B, at NREF and VDD
+.subckt tsel_nxor2 VDD VSS PHI NREF A AN B BN Y YN
+bref NREF VSS i=v(NREF) * ({nxor2_ref_g} + {nxor2_ref_ga} * (v(A) > v(AN)) + {nxor2_ref_gb} * (v(B) > v(BN)))
+bvdd VDD VSS i=v(VDD) * {nxor2_vdd_g}
+bphi PHI VSS i=v(PHI) * {nxor2_phi_g}
+cphi PHI VSS {nxor2_phi_c}
+bflip flip VSS v={nxor2_wrong_crest} * (v(PHI) > v(VDD) / 2) + {nxor2_wrong_trough} * (v(PHI) < v(VDD) / 2)
+bsel sel VSS v=abs(abs((v(A) > v(AN)) - (v(B) > v(BN))) - v(flip))
+by Y VSS v=v(NREF) + (v(VDD) - {nxor2_droop} - v(NREF)) * v(sel)
+byn YN VSS v=v(VDD) - {nxor2_droop} + v(NREF) - v(Y)
 .ends
