@@ -69,6 +69,21 @@ cores, so ec_edfsq cost 6 min 40 s: 403 worker-seconds of characterisation
 and about 400 more in ``signoff run``. Characterisation is now 4.4 minutes
 over its 15-minute line, while the whole run keeps 17.5 minutes of the hour.
 
+With all three TSEL gates
+-------------------------
+
+Two clean clones of commit 1e7961f (tsel_pao21 and tsel_nxor2 drawn, eight
+cells) ran at once, one under ``taskset -c 0,1`` and one on the other six
+cores (2026-12-20). The 2-core run was stopped after its characterisation,
+which took 1,778 s wall and 3,462 worker-seconds (469 ngspice runs), twice
+its 15-minute line. The 6-core run took 33 min 4 s: characterisation 624 s
+(3,414 worker-seconds), block flow 256 s (888), tests 300 s (344) and
+``signoff run`` 725 s (3,174). Scaling the 6-core worker-seconds of the later
+steps to two cores, the whole 2-core run would take about 73 minutes, past
+the hour. The characterisation of the two new gates (about 1,100
+worker-seconds) and their share of the arcs check are most of the growth.
+This stands in ``signoff/pending`` as ci:two_core_hour.
+
 Characterisation
 ----------------
 
