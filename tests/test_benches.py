@@ -32,6 +32,16 @@ def run_deck(deck, netlist, vdd, folder, params="", vpref=1.05, vnref=0.15):
     return figures_of(run_ngspice(deck, netlist, vdd, folder, params, vpref, vnref))
 
 
+def with_wrdata(deck, marker, vectors, folder):
+    """A copy of a deck that writes the vectors to folder/sources.txt just before its one marker line."""
+    text = deck.read_text()
+    assert text.count(marker) == 1
+    copy = folder / f"{deck.stem}_wrdata.sp"
+    write = f"set wr_singlescale\nset wr_vecnames\nwrdata {folder / 'sources.txt'} {vectors}"
+    copy.write_text(text.replace(marker, f"\n{write}{marker}"))
+    return copy
+
+
 def test_tap_leakage_against_hand_calculation(tmp_path):
     # 1.2 V across 1 Gohm is 1.2 nA
     figures = run_deck(BENCHES / "tap.sp", CASES / "tap_resistive.spice", 1.2, tmp_path)

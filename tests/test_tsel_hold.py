@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from test_benches import BENCHES, CASES, figures_of, run_deck, run_ngspice
+from test_benches import BENCHES, CASES, figures_of, run_deck, run_ngspice, with_wrdata
 
 DECK = BENCHES / "tsel_hold.sp"
 STAND_INS = CASES / "hold_standin.spice"
@@ -134,11 +134,7 @@ def test_figure_against_integrated_source_currents(tmp_path):
     # Write pbuf_a1's source waveforms and integrate v*i over the same cycles with numpy
     sources = [("phi", "vphi"), ("ref", "vref"), ("vdd", "vdd")]
     vectors = " ".join(f"v(xpbuf_a1.{node}) i(v.xpbuf_a1.{source})" for node, source in sources)
-    text = DECK.read_text()
-    assert text.count("\nlet period = 10n") == 1
-    deck = tmp_path / "tsel_hold_wrdata.sp"
-    write = f"set wr_singlescale\nset wr_vecnames\nwrdata {tmp_path / 'sources.txt'} {vectors}"
-    deck.write_text(text.replace("\nlet period = 10n", f"\n{write}\nlet period = 10n"))
+    deck = with_wrdata(DECK, "\nlet period = 10n", vectors, tmp_path)
     figures = run_deck(deck, STAND_INS, 1.2, tmp_path, stand_in_params(MIXED))
 
     table = np.loadtxt(tmp_path / "sources.txt", skiprows=1)

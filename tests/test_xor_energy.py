@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ecotone import ROOT
-from test_benches import BENCHES, CASES, figures_of, run_deck, run_ngspice
+from test_benches import BENCHES, CASES, figures_of, run_deck, run_ngspice, with_wrdata
 
 SPEC = importlib.util.spec_from_file_location("xor_data", ROOT / "benches" / "study" / "xor_data.py")
 xor_data = importlib.util.module_from_spec(SPEC)
@@ -163,11 +163,7 @@ def test_figure_against_integrated_source_currents(tmp_path):
     # Write tsel_nxor2's source waveforms and integrate v*i over the window with numpy
     sources = [("phi", "vphi"), ("nref", "vnref"), ("vdd_tsel", "vdd_tsel")]
     vectors = " ".join(f"v({node}) i({source})" for node, source in sources)
-    text = DECK.read_text()
-    assert text.count("\nlet phi_power") == 1
-    deck = tmp_path / "xor_energy_wrdata.sp"
-    write = f"set wr_singlescale\nset wr_vecnames\nwrdata {tmp_path / 'sources.txt'} {vectors}"
-    deck.write_text(text.replace("\nlet phi_power", f"\n{write}\nlet phi_power"))
+    deck = with_wrdata(DECK, "\nlet phi_power", vectors, tmp_path)
     conductances = {"nref_g": 1e-6, "nref_gx": 3e-6, "vdd_g": 2e-6, "phi_g": 4e-6}
     figures = run_deck(deck, STAND_INS, 1.2, tmp_path, quiet(nxor2_phi_c=5e-15, **{f"nxor2_{name}": value for name, value in conductances.items()}))
 
