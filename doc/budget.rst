@@ -204,13 +204,14 @@ the cla4 block.
      - D and DE decide the next state, and SN adds recovery and removal
        (2-core CI run of commit 3a35ddc)
    * - tsel_pao21
-     - 400, spent 507
+     - 400, spent 618
      - three input pairs against tsel_pbuf's one; 776 with the full constraint
-       grid, 507 with setup and hold at PHI's middle slew only
+       grid, 507 with setup and hold at PHI's middle slew only, 618 with the
+       enable arcs opened after every vector of the other level
    * - tsel_nxor2
-     - 300, spent 595
-     - two input pairs, each deciding in two side states; data arcs 247,
-       searches 228
+     - 300, spent 667
+     - two input pairs, each deciding in two side states; data arcs 270,
+       searches 243, enable arcs 94 (after every prior vector)
    * - ec_inv_2
      - 50
      - delay and slew tables only
@@ -228,11 +229,12 @@ A cell that goes past its budget must cut its own run count (side states,
 table sizes or search ranges) before it lands, or take the time from
 another cell's line in this table.
 
-The two gates with several input pairs went past their lines by 402
-worker-seconds together, after their setup and hold were cut to PHI's middle
+The two gates with several input pairs went past their lines by 585
+worker-seconds together (six workers, ``python -m ecotone.characterise
+tsel_pao21 tsel_nxor2``), after their setup and hold were cut to PHI's middle
 slew (the 1.5 ns of the block's 100 MHz power clock; the buffers keep three
 slews). The overrun is taken from the time kept for the cla4 block, which
-leaves that block about 300 worker-seconds with its sign-off share, too
+leaves that block about 20 worker-seconds with its sign-off share, too
 little for the block's own flow and vector runs. Before the cla4 block lands
 the hour needs a cut elsewhere. The largest candidates are the data arcs of
 the gates in every deciding side state and the arcs check of ``signoff run``

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -158,7 +160,8 @@ def test_exclusive_or_is_non_unate(monkeypatch):
     cell = latch._shape("tsel_pao21", SETTINGS.cells["tsel_pao21"].ports)
     assert [latch.label(side) for side in latch.deciding_states(cell, "A")] == ["!B", "B"]
     assert latch.sense(cell, "A") == "non_unate"
-    assert latch.prior_vector(cell, {"A": True, "B": True}) == {"A": False, "B": True}
+    # both vectors with the other output, the nearer first
+    assert latch.prior_vectors(cell, {"A": True, "B": True}) == [{"A": False, "B": True}, {"A": True, "B": False}]
 
 
 def test_slowest_side_state_of_each_entry_in_both_orders():
@@ -219,12 +222,35 @@ def test_window_of_a_gate_search():
 def test_gate_decks_hold_every_pair():
     cell = pao21_cell()
     runs = latch.enable_arc_runs(cell, TYPICAL, "case", {True: [{"A": True, "B": True, "C": True}], False: []})
-    # 111 opens after 001, the nearest vector with Y low, so A and B change while closed
+    # 111 opens after each of the three vectors with Y low, nearest first
+    assert [run.facts["prior"] for run in runs[:3]] == ["!A&!B&C", "A&!B&!C", "!A&!B&!C"]
     assert {pin for pin, points in runs[0].sources.items() if len(points) > 1} == {"PHI", "A", "AN", "B", "BN"}
     deck = latch.transient_deck(cell, TYPICAL, "case", runs[:1])
     assert "xdut vdd vss phi pref a an b bn c cn y yn tsel_pao21" in deck.text
     assert all(f"alter @v{pin}[pwl]" in deck.text for pin in ("a", "an", "b", "bn", "c", "cn"))
-    assert runs[0].name == "case.enable.0.0.rise.Y.A1B1C1"
+    assert runs[0].name == "case.enable.0.0.rise.Y.A1B1C1.A0B0C1"
+    assert runs[0].facts["state"] == "A&B&C after !A&!B&C"
+
+
+def test_enable_runs_of_chosen_priors():
+    cell = pao21_cell()
+    state = {"A": True, "B": True, "C": True}
+    runs = latch.enable_arc_runs(cell, TYPICAL, "case", {True: [state], False: []}, [(0, 0)],
+                                 {"A&B&C": [{"A": True, "B": False, "C": False}]})
+    assert [run.facts["prior"] for run in runs] == ["A&!B&!C", "A&!B&!C"]
+
+
+def test_single_pair_enable_runs_keep_one_prior():
+    runs = latch.enable_arc_runs(p_cell(), TYPICAL, "case", grid=[(0, 0)])
+    assert [run.name for run in runs] == ["case.enable.0.0.rise.Y", "case.enable.0.0.rise.YN",
+                                          "case.enable.0.0.fall.Y", "case.enable.0.0.fall.YN"]
+
+
+def test_prior_of_a_constant_gate_fails():
+    # the configuration refuses such a gate, so the cell is altered after it was read
+    cell = dataclasses.replace(pao21_cell(), function=lambda vector: True)
+    with pytest.raises(MeasureError, match="the output is 1 at every vector"):
+        latch.prior_vectors(cell, {"A": True, "B": True, "C": True})
 
 
 def test_leakage_states_of_a_gate():

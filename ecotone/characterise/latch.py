@@ -337,15 +337,12 @@ def data_arc_runs(cell, corner, prefix, arcs=None, grid=None):
     return runs
 
 
-def prior_vector(cell, state):
-    """The vector nearest `state`, fewest pins first, whose output is the other level."""
-    pins = list(cell.pairs)
-    for count in range(1, len(pins) + 1):
-        for flipped in itertools.combinations(pins, count):
-            prior = {pin: state[pin] != (pin in flipped) for pin in pins}
-            if cell.value(prior) != cell.value(state):
-                return prior
-    raise MeasureError(f"{cell.name}: the output is {int(cell.value(state))} at every vector")
+def prior_vectors(cell, state):
+    """Every vector whose output is the other level, nearest `state` first."""
+    found = [vector for vector in vectors(cell) if cell.value(vector) != cell.value(state)]
+    if not found:
+        raise MeasureError(f"{cell.name}: the output is {int(cell.value(state))} at every vector")
+    return sorted(found, key=lambda vector: sum(vector[pin] != state[pin] for pin in cell.pairs))
 
 
 def enable_states(cell):
@@ -353,9 +350,11 @@ def enable_states(cell):
     return {level: [state for state in vectors(cell) if cell.value(state) == level] for level in (True, False)}
 
 
-def enable_arc_runs(cell, corner, prefix, states=None, grid=None):
-    """The gate closes on one vector, takes the next one while closed, and opens: `states` lists the vectors of
-    each output level."""
+def enable_arc_runs(cell, corner, prefix, states=None, grid=None, priors=None):
+    """The gate closes on a vector of the other level, takes the next one while closed, and opens. `states` lists
+    the vectors of each output level; each is reached from every vector of the other level, or from those that
+    `priors` lists by the vector's label. Which input changes decides the delay (in tsel_nxor2, B is slower than
+    A), so the slowest of them sets the table."""
     _, _, transparent, closed = _levels(cell, corner)
     close_at, change_at, open_at = SETTLE, SETTLE + 2e-9, SETTLE + 4e-9
     states = states or enable_states(cell)
@@ -369,18 +368,23 @@ def enable_arc_runs(cell, corner, prefix, states=None, grid=None):
             for rising in (True, False):
                 for output in cell.outputs:
                     for state in states[rising]:
-                        prior = prior_vector(cell, state)
-                        clock = [(0.0, transparent), *_edge(close_at, FAST, transparent, closed),
-                                 *_edge(open_at, ramp, closed, transparent)]
-                        sources = {cell.clock: clock}
-                        changes = [(change_at, FAST, pin) for pin in cell.pairs if prior[pin] != state[pin]]
-                        sources.update(_inputs(cell, corner, prior, changes))
-                        name = (f"{prefix}.enable.{slew_index}.{load_index}.{'rise' if rising else 'fall'}.{output}"
-                                f"{_suffix(cell, tag(state))}")
-                        runs.append(Run(name, sources, {output: load * 1e-12}, open_at + ramp + WINDOW,
-                                        {"slew": slew_index, "load": load_index, "rising": rising, "start": open_at,
-                                         "output": output, "output_rising": rising == (output == cell.outputs[0]),
-                                         "state": label(state)}))
+                        every = prior_vectors(cell, state)
+                        chosen = priors[label(state)] if priors else every
+                        for prior in chosen:
+                            clock = [(0.0, transparent), *_edge(close_at, FAST, transparent, closed),
+                                     *_edge(open_at, ramp, closed, transparent)]
+                            sources = {cell.clock: clock}
+                            changes = [(change_at, FAST, pin) for pin in cell.pairs if prior[pin] != state[pin]]
+                            sources.update(_inputs(cell, corner, prior, changes))
+                            suffix = _suffix(cell, tag(state)) + ("" if len(every) == 1 else f".{tag(prior)}")
+                            name = (f"{prefix}.enable.{slew_index}.{load_index}.{'rise' if rising else 'fall'}."
+                                    f"{output}{suffix}")
+                            state_name = label(state) + ("" if len(every) == 1 else f" after {label(prior)}")
+                            runs.append(Run(name, sources, {output: load * 1e-12}, open_at + ramp + WINDOW,
+                                            {"slew": slew_index, "load": load_index, "rising": rising,
+                                             "start": open_at, "output": output,
+                                             "output_rising": rising == (output == cell.outputs[0]),
+                                             "state": state_name, "vector": label(state), "prior": label(prior)}))
     return runs
 
 

@@ -175,10 +175,14 @@ class Job:
             data += [run for run in runs if run.facts["output"] == output and run.facts["output_rising"] == output_rising]
         enable = []
         rest = [point for point in latch.full_grid(latch.CLOCK_SLEWS) if point != latch.SCREEN_ARC]
+        screened = {run.facts["state"]: run.facts for _, run in self._group("enable")}
         for (_, output_rising, output), state in self._slowest("enable", latch.enable_arc).items():
-            vector, = [vector for vector in latch.vectors(cell) if latch.label(vector) == state]
+            facts = screened[state]
+            vector, = [vector for vector in latch.vectors(cell) if latch.label(vector) == facts["vector"]]
+            prior, = [prior for prior in latch.vectors(cell) if latch.label(prior) == facts["prior"]]
             rising = output_rising == (output == cell.outputs[0])
-            runs = latch.enable_arc_runs(cell, corner, prefix, {rising: [vector], not rising: []}, rest)
+            runs = latch.enable_arc_runs(cell, corner, prefix, {rising: [vector], not rising: []}, rest,
+                                         {facts["vector"]: [prior]})
             enable += [run for run in runs if run.facts["output"] == output]
         return self._decks({**self._by_pin("data", data, suffix=".1"), "enable.1": enable})
 
