@@ -1,4 +1,4 @@
-"""Characterisation of the latch cells at every corner, and their Liberty files."""
+"""Characterisation of the latch, flip-flop and static cells at every corner, and their Liberty files."""
 import json
 import shutil
 import time
@@ -10,7 +10,7 @@ import numpy as np
 from .. import ROOT
 from .. import liberty as lib
 from ..lef import read_lef
-from . import config, flop, latch, measure
+from . import comb, config, flop, latch, measure
 from .flop_run import FlopJob
 from .measure import MeasureError
 from .ngspice import Pool
@@ -23,7 +23,8 @@ LEF = ROOT / "lef"
 GENERATOR = "python -m ecotone.characterise"
 LATCH_CELLS = tuple(latch.LATCHES)
 FLOP_CELLS = tuple(flop.FLOPS)
-CHARACTERISED = LATCH_CELLS + FLOP_CELLS
+COMB_CELLS = tuple(comb.COMBS)
+CHARACTERISED = LATCH_CELLS + FLOP_CELLS + COMB_CELLS
 
 
 class CharacteriseError(Exception):
@@ -346,7 +347,8 @@ def write_libraries(settings, cell_names, scratch=SCRATCH, built=BUILT, name="ec
             if not path.is_file():
                 raise CharacteriseError(f"{cell} has not been characterised at {corner.name} ({path} is missing)")
             cells.append(cell_from_dict(json.loads(path.read_text())))
-        supplies = {pin: settings.bias(cell, pin, corner) for cell in cell_names for pin in settings.cells[cell].bias}
+        supplies = {pin: settings.bias(cell, pin, corner) for cell in cell_names if cell in settings.cells
+                    for pin in settings.cells[cell].bias}
         text = lib.library_text(library_name(corner, name), corner, cells, GENERATOR, supplies)
         path = built / f"{library_name(corner, name)}.lib"
         path.write_text(text)
@@ -371,6 +373,8 @@ def characterise(cell_names=LATCH_CELLS, workers=None, scratch=SCRATCH, settings
         for corner in settings.corners:
             if name in LATCH_CELLS:
                 jobs.append(Job(latch.tsel_cell(name, settings, corner, area, str(path)), corner))
+            elif name in COMB_CELLS:
+                jobs.append(comb.CombJob(comb.comb_cell(name, settings, corner, area, str(path)), corner))
             else:
                 jobs.append(FlopJob(flop.flop_cell(name, settings, corner, area, str(path)), corner))
 
