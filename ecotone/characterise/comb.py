@@ -22,13 +22,13 @@ BEFORE = 0.1e-9
 SETTLED = 0.1
 
 # Transients per deck, so that one cell at one corner spreads over several workers
-DECK_RUNS = 11
+DECK_RUNS = 12
 
 # Cells: inputs, the output and its function in Liberty's syntax, and the index grids in ns and pF. The last load
 # is the output's max_capacitance; ec_buf_4 drives CK and SE in the routed block, up to about 60 fF. The slews are
-# dense below 0.2 ns because the delay bends there: with seven slews and six loads, bilinear interpolation stays
-# within 3.6% or 1.5 ps of ngspice at every midpoint on the schematics, against the arcs check's 5% or 2 ps.
-SLEWS = [0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.5]
+# dense below 0.2 ns because the delay bends there. With eight slews and six loads, bilinear interpolation stays
+# within 2.8% or 1.5 ps of ngspice at every midpoint on the schematics, against the arcs check's 5% or 2 ps.
+SLEWS = [0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0, 1.5]
 COMBS = {
     "ec_inv_2": {"inputs": ("A",), "output": "Y", "function": "!A",
                  "slews": SLEWS, "loads": [0.001, 0.003, 0.007, 0.015, 0.03, 0.05]},
