@@ -287,6 +287,15 @@ def liberty_cell(cell, figures, capacitances, leakages):
                     leakage=list(leakages.items()))
 
 
+def slowest_by_pin(by_state):
+    """From {(pin, slew, load, output rising): {side state: figures}}, the slowest side state's figures of each
+    entry as {pin: {(slew, load, output rising): figures}}."""
+    figures = {}
+    for (pin, *key), values in flop.slowest_arcs(by_state).items():
+        figures.setdefault(pin, {})[tuple(key)] = values
+    return figures
+
+
 # One cell at one corner
 
 class CombJob:
@@ -334,9 +343,7 @@ class CombJob:
                 key = (facts["pin"], facts["slew"], facts["load"], output_rising)
                 by_state.setdefault(key, {})[facts["state"]] = values
                 charges.setdefault(facts["pin"], []).append(values[3])
-        figures = {}
-        for (pin, *key), values in flop.slowest_arcs(by_state).items():
-            figures.setdefault(pin, {})[tuple(key)] = values
+        figures = slowest_by_pin(by_state)
         capacitances = {pin: float(np.mean(values)) * 1e12 for pin, values in charges.items()}
         result = self.results[f"{self.prefix}.leakage"]
         leakages = leakage(self.cell, self.leakage_states, result.printed, result.deck.name)
