@@ -182,6 +182,55 @@ The next cut would be the constraint tables themselves (for example one PHI
 slew, the 1.5 ns of the 100 MHz power clock, instead of three), which needs
 a decision on the tables' range.
 
+Static cells
+------------
+
+ec_inv_2 and ec_buf_4 are characterised on one grid of eight input slews
+(0.02 to 1.5 ns) and six loads, from 1 fF to the cell's max_capacitance
+(50 fF for ec_inv_2 and 100 fF for ec_buf_4, which drives CK and SE in the
+routed block). Each grid point is one transient in which the input rises and
+then falls, so a run gives both edges, and twelve transients share a deck. A
+cell takes four such decks and one operating-point deck for leakage at each
+corner.
+
+The grid comes from a midpoint study on the schematics at both corners. Every
+point halfway between neighbouring slews and loads was simulated and compared
+with bilinear interpolation of the table. With five slews the delay missed by
+up to 7.5% (60 ps and 3 fF), because the delay bends below 0.2 ns. Eight
+slews, dense at the low end, keep every midpoint within 2.8% or 1.5 ps, against
+the arcs check's 5% or 2 ps.
+
+Note that the sign-off decks run at reltol 1e-3 with a coarse maximum step,
+and there the 20 to 80% slew of an output on 1 fF reads up to 2.6 ps (13%)
+faster than in our decks. At such a point the arcs check only has its 2 ps
+floor. In a trial sign-off of the two cells on their schematics, the closest
+item was the rise slew of ec_buf_4 at the slow corner, 50 ps and 1 fF: 33.0 ps
+in the table against 31.3 ps in the sign-off run, 86% of the allowance. This
+margin must be checked again on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Runs
+     - Transients
+     - Worker-s, one worker
+     - Worker-s, six workers
+   * - ec_inv_2
+     - 10
+     - 96
+     - 8
+     - 12 to 14
+   * - ec_buf_4
+     - 10
+     - 96
+     - 17
+     - 20 to 24
+
+The one-worker figures are from a run alone on one core, and the six-worker
+figures from three runs of both cells (``taskset -c 2-7``) while other jobs
+kept the load average between 6 and 8 (2026-12-20).
+
 Run budgets for the cells still to come
 ---------------------------------------
 
@@ -212,11 +261,12 @@ the cla4 block.
      - two input pairs, each deciding in two side states; data arcs 247,
        searches 228
    * - ec_inv_2
-     - 50
-     - delay and slew tables only
+     - 50, spent 14
+     - delay, slew and energy tables on an 8 by 6 grid, leakage of two states
+       (schematic netlist, both corners)
    * - ec_buf_4
-     - 50
-     - delay and slew tables only
+     - 50, spent 24
+     - as ec_inv_2, with two stages to simulate (schematic netlist)
    * - ec_tiehl
      - 10
      - leakage only
