@@ -196,8 +196,8 @@ corner.
 The grid comes from a midpoint study on the schematics at both corners. Every
 point halfway between neighbouring slews and loads was simulated and compared
 with bilinear interpolation of the table. With five slews the delay missed by
-up to 7.5% (60 ps and 3 fF), because the delay bends below 0.2 ns. Eight
-slews, dense at the low end, keep every midpoint within 2.8% or 1.5 ps, against
+up to 2.8 ps or 8% (60 ps and 3 fF), because the delay bends below 0.2 ns. Eight
+slews, dense at the low end, keep every midpoint within 3.6% or 1.5 ps, against
 the arcs check's 5% or 2 ps.
 
 Note that the sign-off decks run at reltol 1e-3 with a coarse maximum step,

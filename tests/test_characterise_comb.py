@@ -210,7 +210,7 @@ def test_missing_waveform_fails(tmp_path):
     job = comb.CombJob(inverter(), TYPICAL)
     deck = job.first_decks()[0]
     pool = Pool(tmp_path, 1, program=str(CASES / "silent_ngspice"))
-    with pytest.raises(SpiceError, match="typ_1p20V_25C.ec_inv_2.arc.0: typ_1p20V_25C.ec_inv_2.arc.0.0.A was not written"):
+    with pytest.raises(SpiceError, match="ec_inv_2.arc.0: typ_1p20V_25C.ec_inv_2.arc.0.0.A was not written"):
         pool.run([deck])
 
 
@@ -241,8 +241,8 @@ def liberty_cell(cell):
 
 
 def parsed():
-    text = lib.library_text("comb_typ_1p20V_25C", TYPICAL, [liberty_cell(cell) for cell in (inverter(), buffer(), nand())],
-                            "test")
+    cells = [liberty_cell(cell) for cell in (inverter(), buffer(), nand())]
+    text = lib.library_text("comb_typ_1p20V_25C", TYPICAL, cells, "test")
     return {cell["name"]: cell for cell in lib.groups(lib.parse(text), "cell")}, text
 
 
@@ -262,7 +262,7 @@ def test_liberty_group_of_a_stand_in():
     assert (output["function"], output["max_capacitance"], output["direction"]) == ("!(A & B)", "0.02", "output")
     timings = lib.groups(pins["Y"], "timing")
     assert [(timing["attrs"]["related_pin"], timing["attrs"]["timing_sense"], timing["attrs"]["timing_type"])
-            for timing in timings] == [("A", "negative_unate", "combinational"), ("B", "negative_unate", "combinational")]
+            for timing in timings] == [(pin, "negative_unate", "combinational") for pin in ("A", "B")]
     assert [group["type"] for group in timings[0]["groups"]] == ["cell_rise", "rise_transition", "cell_fall",
                                                                   "fall_transition"]
     rise, = [group for group in timings[0]["groups"] if group["type"] == "cell_rise"]

@@ -27,7 +27,7 @@ DECK_RUNS = 12
 # Cells: inputs, the output and its function in Liberty's syntax, and the index grids in ns and pF. The last load
 # is the output's max_capacitance; ec_buf_4 drives CK and SE in the routed block, up to about 60 fF. The slews are
 # dense below 0.2 ns because the delay bends there. With eight slews and six loads, bilinear interpolation stays
-# within 2.8% or 1.5 ps of ngspice at every midpoint on the schematics, against the arcs check's 5% or 2 ps.
+# within 3.6% or 1.5 ps of ngspice at every midpoint on the schematics, against the arcs check's 5% or 2 ps.
 SLEWS = [0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0, 1.5]
 COMBS = {
     "ec_inv_2": {"inputs": ("A",), "output": "Y", "function": "!A",
@@ -318,9 +318,6 @@ class CombJob:
             decks.append(flop.transient_deck(self.cell, self.corner, title, self.runs[title]))
         leakage, self.leakage_states = leakage_deck(self.cell, self.corner, f"{self.prefix}.leakage")
         return decks + [leakage]
-
-    def constraint_decks(self, round_number):
-        return []
 
     def take(self, results):
         for result in results:
