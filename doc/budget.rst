@@ -225,10 +225,10 @@ margin must be checked again on the extracted netlists.
      - 10
      - 96
      - 17
-     - 20 to 24
+     - 20 to 26
 
 The one-worker figures are from a run alone on one core, and the six-worker
-figures from three runs of both cells (``taskset -c 2-7``) while other jobs
+figures from four runs of both cells (``taskset -c 2-7``) while other jobs
 kept the load average between 6 and 8 (2026-12-20).
 
 Run budgets for the cells still to come
@@ -265,7 +265,7 @@ the cla4 block.
      - delay, slew and energy tables on an 8 by 6 grid, leakage of two states
        (schematic netlist, both corners)
    * - ec_buf_4
-     - 50, spent 24
+     - 50, spent 26
      - as ec_inv_2, with two stages to simulate (schematic netlist)
    * - ec_tiehl
      - 10
