@@ -197,8 +197,9 @@ def cell_text(cell, indent=2):
         total = sum(value for _, value in cell.leakage) / len(cell.leakage)
         lines.append(f"{pad}  cell_leakage_power : {number(total)};")
         for when, value in cell.leakage:
-            lines += [f"{pad}  leakage_power () {{", f'{pad}    when : "{when}";',
-                      f"{pad}    value : {number(value)};", f"{pad}  }}"]
+            if when:
+                lines += [f"{pad}  leakage_power () {{", f'{pad}    when : "{when}";',
+                          f"{pad}    value : {number(value)};", f"{pad}  }}"]
     for name, pg_type in cell.pg_pins.items():
         lines += [f"{pad}  pg_pin ({name}) {{", f"{pad}    voltage_name : {name};",
                   f"{pad}    pg_type : {pg_type};", f"{pad}  }}"]

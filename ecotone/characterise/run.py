@@ -10,7 +10,7 @@ import numpy as np
 from .. import ROOT
 from .. import liberty as lib
 from ..lef import read_lef
-from . import comb, config, flop, latch, measure
+from . import comb, config, flop, latch, measure, tie
 from .flop_run import FlopJob
 from .measure import MeasureError
 from .ngspice import Pool
@@ -24,7 +24,8 @@ GENERATOR = "python -m ecotone.characterise"
 LATCH_CELLS = tuple(latch.LATCHES)
 FLOP_CELLS = tuple(flop.FLOPS)
 COMB_CELLS = tuple(comb.COMBS)
-CHARACTERISED = LATCH_CELLS + FLOP_CELLS + COMB_CELLS
+TIE_CELLS = tuple(tie.TIES)
+CHARACTERISED = LATCH_CELLS + FLOP_CELLS + COMB_CELLS + TIE_CELLS
 
 
 class CharacteriseError(Exception):
@@ -379,6 +380,8 @@ def characterise(cell_names=LATCH_CELLS, workers=None, scratch=SCRATCH, settings
                 jobs.append(Job(latch.tsel_cell(name, settings, corner, area, str(path)), corner))
             elif name in COMB_CELLS:
                 jobs.append(comb.CombJob(comb.comb_cell(name, settings, corner, area, str(path)), corner))
+            elif name in TIE_CELLS:
+                jobs.append(tie.TieJob(tie.tie_cell(name, settings, corner, area, str(path)), corner))
             else:
                 jobs.append(FlopJob(flop.flop_cell(name, settings, corner, area, str(path)), corner))
 
