@@ -53,7 +53,20 @@ def test_tap_leakage_sense_at_slow_corner(tmp_path):
     assert figures["rail_leakage_pa"] == pytest.approx(1080, rel=0.01)
 
 
-@pytest.mark.parametrize("deck", ["tap.sp", "tsel_cascade.sp"])
+def test_fill_leakage_per_filler(tmp_path):
+    # 1.2 V across 1 Tohm is 1.2 pA, across 0.5 Tohm 2.4 pA; each figure must come from its own filler
+    figures = run_deck(BENCHES / "fill.sp", CASES / "fill_resistive.spice", 1.2, tmp_path)
+    assert figures["fill_1_rail_leakage_pa"] == pytest.approx(1.2, rel=0.01)
+    assert figures["fill_2_rail_leakage_pa"] == pytest.approx(2.4, rel=0.01)
+
+
+def test_fill_leakage_of_empty_fillers(tmp_path):
+    figures = run_deck(BENCHES / "fill.sp", CASES / "fill_empty.spice", 1.2, tmp_path)
+    assert figures["fill_1_rail_leakage_pa"] == pytest.approx(0, abs=1e-3)
+    assert figures["fill_2_rail_leakage_pa"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("deck", ["tap.sp", "fill.sp", "tsel_cascade.sp"])
 def test_missing_netlist_fails(tmp_path, deck):
     with pytest.raises(RuntimeError, match="ngspice failed"):
         run_deck(BENCHES / deck, CASES / "absent.spice", 1.2, tmp_path)

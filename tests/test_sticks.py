@@ -123,6 +123,18 @@ def test_psd_band_in_every_cell(tmp_path):
     assert band == ["(0,2520;960,5040)"]
 
 
+def test_filler_is_the_template_alone(tmp_path):
+    drawn = draw_text("cell case sites 1\n", tmp_path)
+    cell = drawn.top_cell()
+    layers = {(info.layer, info.datatype) for index, info in zip(drawn.layer_indexes(), drawn.layer_infos())
+              if not cell.shapes(index).is_empty()}
+    assert layers == {(8, 0), (8, 2), (8, 25), (14, 0), (31, 0), (189, 4)}
+    metal1 = sorted(str(shape.bbox()) for shape in cell.shapes(drawn.layer(8, 0)).each())
+    assert metal1 == ["(0,-220;480,220)", "(0,4820;480,5260)"]
+    labels = sorted(shape.text.string for shape in cell.shapes(drawn.layer(8, 25)).each())
+    assert labels == ["VDD", "VSS"]
+
+
 def test_ntie_hole_in_band(tmp_path):
     # the hole keeps pSD.d1 (0.03 um) from the tie on every side
     drawn = draw_text("cell case sites 3\ndiff ntie 0.42 4.44 1.02 4.44 w=0.42\n", tmp_path)
