@@ -53,7 +53,7 @@ build/lef/done: $(GDS) ecotone/lef.py $(wildcard cells/*/*.spice) | .venv/done
 
 # Characterisation: lib/*.lib and the characterised cells' Verilog are generated and committed
 .PHONY: characterise
-CHARACTERISED := tsel_pbuf tsel_nbuf tsel_pao21 tsel_nxor2 ec_sdfrq_dr ec_cdfrq ec_edfsq
+CHARACTERISED := tsel_pbuf tsel_nbuf tsel_pao21 tsel_nxor2 ec_sdfrq_dr ec_cdfrq ec_edfsq ec_inv_2 ec_buf_4 ec_tiehl
 EXTRACTED := $(foreach cell,$(CHARACTERISED),build/extracted/$(cell).spice)
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice

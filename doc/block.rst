@@ -3,8 +3,9 @@ Routed block
 
 The pipe block (``block/pipe``) is the library's routed block. It carries
 four bits from launch flops through a TSEL P, N, P pipeline into capture
-flops, so it uses every row cell drawn so far: ec_sdfrq_dr, tsel_pbuf,
-tsel_nbuf, tsel_pao21, tsel_nxor2, ec_cdfrq, ec_edfsq and ec_tap. OpenROAD-flow-scripts places and routes it
+flops, so it uses every row cell of the library: ec_sdfrq_dr, tsel_pbuf,
+tsel_nbuf, tsel_pao21, tsel_nxor2, ec_cdfrq, ec_edfsq, ec_inv_2, ec_buf_4,
+ec_tiehl, ec_tap, ec_fill_1 and ec_fill_2. OpenROAD-flow-scripts places and routes it
 with ``make block``, and the ``routed`` check of ``signoff run`` runs the
 kit's DRC and LVS on the result (``build/block/pipe/6_final.odb`` and
 ``6_final.gds``).
@@ -18,14 +19,18 @@ tsel_pbuf drives D and DN of an ec_cdfrq. The launch flops form one scan
 chain: SI of bit 0 comes from the block input, and Q of each flop feeds SI
 of the next. Bit 0's first stage is a tsel_pao21 on the launch flops of bits
 0, 1 and 2 (A, B and C), and bit 1's second stage is a tsel_nxor2 on the
-first stages of bits 1 and 2. Q[0] therefore carries D[0] D[2] + D[1] and
-Q[1] carries D[1] xor D[2], where the other bits carry their own D. The netlist ``block/pipe/pipe.v`` is structural, so synthesis is
-skipped.
+first stages of bits 1 and 2. Bit 3's first stage is a tsel_pao21 too, on
+the launch flops of bits 3 and 2 (A and B), with C and CN tied to HI and LO
+of an ec_tiehl, which turns it into an OR. Q[0] therefore carries
+D[0] D[2] + D[1], Q[1] carries D[1] xor D[2] and Q[3] carries D[3] + D[2],
+where bit 2 carries its own D. The netlist ``block/pipe/pipe.v`` is
+structural, so synthesis is skipped. It buffers CK and SE with an ec_buf_4
+each before they reach the flops.
 
-An ec_edfsq holds the valid flag inverted (VN). RN sets it, so the block reads
-not valid after reset. At each CK edge enabled by DE it stores SE, so captures
-taken during a scan shift read not valid too. Until the library has an
-inverter, VN leaves the block as it is.
+An ec_edfsq holds the valid flag inverted, and an ec_inv_2 turns it into the
+output V. RN sets the flop, so the block reads not valid after reset. At each
+CK edge enabled by DE it stores SE, so captures taken during a scan shift
+read not valid too.
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +62,9 @@ inverter, VN leaves the block as it is.
    * - SO
      - out
      - scan output, Q of the last launch flop
-   * - VN
+   * - V
      - out
-     - high while Q is not valid
+     - low while Q is not valid
    * - VDD, VSS, PREF, NREF
      - supply
      - rails and the TSEL references
@@ -89,9 +94,10 @@ point lies T/8 before CK and its falling one 3T/8 after CK.
      - 8.75 ns (7T/8)
      - 13.75 ns (11T/8)
 
-PHI is an ideal network and is never buffered (first review, case R4). The
-flow builds no clock tree at all for now, because the library has no
-buffer until ec_buf_4 is drawn. CK is therefore one net to its eight flops.
+PHI is an ideal network and is never buffered (first review, case R4). CK
+reaches its nine flops through one ec_buf_4 in the netlist, and the flow
+builds no clock tree of its own. A buffer that CTS inserted after the rows
+are packed could stand outside a tap's reach.
 
 Platform
 --------
@@ -125,11 +131,11 @@ The core's lower left corner sits on a multiple of 0.48 um in x and of
 Rows and taps
 -------------
 
-Our cells carry no well ties, and there is no filler yet. A gap between two
-cells leaves each one's NWell as an island, which no tap reaches and which
-LVS reads as a floating body. A one-site gap also breaks NW.b (0.62 um).
-We therefore let global and detailed placement run as usual, and then push
-the cells of each row together from the row's left end, in their placed
+Our cells carry no well ties. A gap between two cells would leave each
+one's NWell as an island, which no tap reaches and which LVS reads as a
+floating body, and a one-site gap would also break NW.b (0.62 um). We
+therefore let global and detailed placement run as usual, and then push the
+cells of each row together from the row's left end, in their placed
 order. An ec_tap goes in front of any cell whose far edge would lie more
 than 20 um from the centre of the last tap, and after the last cell if it
 does, so every device is within 20 um of a tie (LU.a, LU.b). A row thus
@@ -139,7 +145,10 @@ holds one unbroken run of cells, as in this row of the block::
 
 The packed cells are fixed, so later legalisation leaves them alone. Global
 placement pads each cell by one site to spread the rows, and detailed
-placement pads by none, since packing closes every gap anyway.
+placement pads by none, since packing closes every gap anyway. After
+routing, the flow's fill step puts ec_fill_2 and ec_fill_1 into the free
+sites at the right end of each row, which carry the rails and the NWell to
+the row's end.
 
 Supplies and the TSEL grid
 --------------------------
@@ -176,11 +185,10 @@ What the flow leaves out
    * - Step
      - Reason
    * - Clock tree
-     - no clock buffer in the library (CTS stops with RSZ-0110)
+     - CK is buffered in the netlist; a buffer inserted after row packing
+       could stand outside a tap's reach
    * - repair_design, repair_timing
-     - no buffer in the library (RSZ-0022); nothing may be inserted
-   * - Filler
-     - no filler cell yet; packed rows need none
+     - the netlist places its own buffers, for the same reason
    * - Metrics reports, IR drop
      - both start OpenSTA's power analysis, which stopped (STA-0226,
        unsupported table axes) while our Liberty's energy tables had the

@@ -157,3 +157,37 @@ def test_missing_figure_fails():
 def test_failed_ngspice_run_raises(tmp_path):
     with pytest.raises(sweep.StudyError, match="ngspice failed"):
         sweep.run_ngspice("* broken deck\n.include absent.spice\n.end\n", tmp_path)
+
+
+# Row cells against the kit's
+ROW_SPEC = importlib.util.spec_from_file_location("row_cells", ROOT / "benches" / "study" / "row_cells.py")
+row_cells = importlib.util.module_from_spec(ROW_SPEC)
+ROW_SPEC.loader.exec_module(row_cells)
+ROW_CASE = ROOT / "tests" / "cases" / "row_cells" / "case.lib"
+
+
+def test_row_figures_at_a_grid_point_and_between():
+    cells = row_cells.read(ROW_CASE)
+    found = row_cells.figures(cells, "case_inv", 0.1, 0.01)
+    assert found["cell_rise"] == pytest.approx(0.1)
+    assert found["energy"] == pytest.approx(0.003)
+    assert row_cells.figures(cells, "case_inv", 0.3, 0.02)["cell_fall"] == pytest.approx(0.3)
+    assert row_cells.figures(cells, "case_inv", 0.2, 0.03)["rise_transition"] == pytest.approx(0.35)
+
+
+def test_row_point_just_past_the_table_fails():
+    cells = row_cells.read(ROW_CASE)
+    with pytest.raises(row_cells.CompareError, match="lie outside the table"):
+        row_cells.figures(cells, "case_inv", 0.1, 0.0301)
+    with pytest.raises(row_cells.CompareError, match="lie outside the table"):
+        row_cells.figures(cells, "case_inv", 0.0999, 0.01)
+
+
+def test_row_garbled_or_missing_input_fails(tmp_path):
+    cells = row_cells.read(ROW_CASE)
+    with pytest.raises(row_cells.CompareError, match="case_short cell_rise: values do not fit the index"):
+        row_cells.figures(cells, "case_short", 0.1, 0.01)
+    with pytest.raises(row_cells.CompareError, match="no cell case_nand"):
+        row_cells.figures(cells, "case_nand", 0.1, 0.01)
+    with pytest.raises(row_cells.CompareError, match="no Liberty at"):
+        row_cells.read(tmp_path / "nokit.lib")

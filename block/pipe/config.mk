@@ -1,4 +1,4 @@
-# pipe: the routed block of the five central cells
+# pipe: the library's routed block, which holds every row cell
 export DESIGN_NAME = pipe
 export DESIGN_NICKNAME = pipe
 export PLATFORM = ihp-sg13g2

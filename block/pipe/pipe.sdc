@@ -14,4 +14,4 @@ set_ideal_network [get_ports PHI]
 
 # Ports
 set_input_delay $io_delay -clock CK [get_ports {D[*] SI SE DE RN}]
-set_output_delay $io_delay -clock CK [get_ports {Q[*] SO VN}]
+set_output_delay $io_delay -clock CK [get_ports {Q[*] SO V}]

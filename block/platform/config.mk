@@ -19,10 +19,10 @@ export TAP_CELL = ec_tap
 export TAP_REACH_UM = 20
 export POST_DETAIL_PLACE_TCL = $(PLATFORM_DIR)/place_rows.tcl
 
-# No filler exists yet, and packed rows leave no gap inside a row
-export FILL_CELLS =
+# Packed rows leave no gap inside a row, so the fillers take the row ends
+export FILL_CELLS = ec_fill_1 ec_fill_2
 
-# The library has no buffer, inverter or tie cell, so nothing may be inserted
+# The netlist places its own buffers and tie cell, so nothing may be inserted
 export DONT_USE_CELLS =
 export DONT_BUFFER_PORTS = 1
 export REMOVE_ABC_BUFFERS = 1
@@ -31,6 +31,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_ANTENNA_REPAIR = 1
 export GPL_TIMING_DRIVEN = 0
+export PRE_FLOORPLAN_TCL = $(PLATFORM_DIR)/keep_cells.tcl
+export POST_FLOORPLAN_TCL = $(PLATFORM_DIR)/release_cells.tcl
 export PRE_RESIZE_TCL = $(PLATFORM_DIR)/no_buffers.tcl
 export PRE_CTS_TCL = $(PLATFORM_DIR)/no_tree.tcl
 

@@ -1,6 +1,6 @@
-# No clock tree yet. CTS stops with RSZ-0110 on a library without a clock
-# buffer, and ours has none until ec_buf_4 is drawn, so CK stays one net to
-# its flops. PHI is never buffered in any case.
+# No clock tree is built. The netlist drives CK's flops from one ec_buf_4,
+# and a buffer that CTS inserted after row packing could stand outside a
+# tap's reach. PHI is never buffered in any case.
 proc clock_tree_synthesis {args} {
-  puts "clock_tree_synthesis skipped: the library has no clock buffer"
+  puts "clock_tree_synthesis skipped: CK is buffered in the netlist"
 }
