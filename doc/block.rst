@@ -124,6 +124,8 @@ and nothing of it goes into the repository. Our part is:
      - packed rows and taps, after detailed placement
    * - ``no_buffers.tcl``, ``no_tree.tcl``
      - repair_design and CTS left out
+   * - ``keep_cells.tcl``, ``release_cells.tcl``
+     - the netlist's ec_buf_4 kept through the floorplan's remove_buffers
 
 The core's lower left corner sits on a multiple of 0.48 um in x and of
 0.42 um in y, so the tracks line up with every site and every row.

@@ -262,15 +262,15 @@ the cla4 block.
      - two input pairs, each deciding in two side states; data arcs 270,
        searches 243, enable arcs 94 (after every prior vector)
    * - ec_inv_2
-     - 50, spent 14
+     - 50, spent 19
      - delay, slew and energy tables on an 8 by 6 grid, leakage of two states
-       (schematic netlist, both corners)
+       (extracted netlist, both corners, six workers)
    * - ec_buf_4
-     - 50, spent 26
-     - as ec_inv_2, with two stages to simulate (schematic netlist)
+     - 50, spent 33
+     - as ec_inv_2, with two stages to simulate (extracted netlist)
    * - ec_tiehl
-     - 10
-     - leakage only
+     - 10, spent 1
+     - levels and leakage from one operating point (extracted netlist)
    * - ec_fill_1, ec_fill_2
      - 0
      - no devices and no Liberty arcs
