@@ -200,13 +200,13 @@ up to 2.8 ps or 8% (60 ps and 3 fF), because the delay bends below 0.2 ns. Eight
 slews, dense at the low end, keep every midpoint within 3.6% or 1.5 ps, against
 the arcs check's 5% or 2 ps.
 
-Note that the sign-off decks run at reltol 1e-3 with a coarse maximum step,
-and there the 20 to 80% slew of an output on 1 fF reads up to 2.6 ps (13%)
-faster than in our decks. At such a point the arcs check only has its 2 ps
-floor. In a trial sign-off of the two cells on their schematics, the closest
-item was the rise slew of ec_buf_4 at the slow corner, 50 ps and 1 fF: 33.0 ps
-in the table against 31.3 ps in the sign-off run, 86% of the allowance. This
-margin must be checked again on the extracted netlists.
+An output edge on 1 fF lasts under 30 ps, and the 10 ps maximum step of the
+latch and flop decks reads its 20 to 80% slew too long. On the extracted
+ec_buf_4 at the slow corner (50 ps, 1 fF) the table gave 30.2 ps, and the
+arcs check of ``signoff run`` read 28.15 ps, 2.05 ps off against its 2 ps
+floor. Our deck of that point reads 30.20, 28.53, 28.19 and 28.05 ps with
+10, 5, 3 and 1 ps steps, so the static cells' decks take 3 ps. That more than
+doubles their cost against the 10 ps step.
 
 .. list-table::
    :header-rows: 1
@@ -214,22 +214,19 @@ margin must be checked again on the extracted netlists.
    * - Cell
      - Runs
      - Transients
-     - Worker-s, one worker
      - Worker-s, six workers
    * - ec_inv_2
      - 10
      - 96
-     - 8
-     - 12 to 14
+     - 28
    * - ec_buf_4
      - 10
      - 96
-     - 17
-     - 20 to 26
+     - 57
 
-The one-worker figures are from a run alone on one core, and the six-worker
-figures from four runs of both cells (``taskset -c 2-7``) while other jobs
-kept the load average between 6 and 8 (2026-12-20).
+These figures are from one run of ``python -m ecotone.characterise ec_inv_2
+ec_buf_4 ec_tiehl`` on the extracted netlists with 3 ps steps, on six
+workers (``taskset -c 2-7``) while other jobs ran beside it.
 
 Run budgets for the cells still to come
 ---------------------------------------
@@ -262,12 +259,13 @@ the cla4 block.
      - two input pairs, each deciding in two side states; data arcs 270,
        searches 243, enable arcs 94 (after every prior vector)
    * - ec_inv_2
-     - 50, spent 19
-     - delay, slew and energy tables on an 8 by 6 grid, leakage of two states
-       (extracted netlist, both corners, six workers)
+     - 40, spent 28
+     - delay, slew and energy tables on an 8 by 6 grid with 3 ps steps, leakage
+       of two states (extracted netlist, both corners, six workers)
    * - ec_buf_4
-     - 50, spent 33
-     - as ec_inv_2, with two stages to simulate (extracted netlist)
+     - 60, spent 57
+     - as ec_inv_2, with two stages to simulate (extracted netlist); 10 of its
+       line taken from ec_inv_2's
    * - ec_tiehl
      - 10, spent 1
      - levels and leakage from one operating point (extracted netlist)

@@ -362,3 +362,9 @@ def test_inverter_capacitance_and_rise_power_against_hand_figures(tmp_path):
     charged = junction + 2 * _overlap(NMOS) + 3 * _overlap(PMOS) + 0.5 * _oxide(PMOS) * PMOS["width"] * LENGTH
     hand = charged * cell.vdd ** 2
     assert 0.5 < figures[True][2] / hand < 2.0
+
+
+def test_static_decks_take_the_fine_step():
+    decks = comb.CombJob(inverter(), TYPICAL).first_decks()
+    transients = [line for deck in decks for line in deck.text.splitlines() if line.startswith("tran ")]
+    assert transients and all(line.split()[-1] == "3e-12" for line in transients)

@@ -9,7 +9,7 @@ module ec_buf_4 (Y, A);
   buf (Y, A);
 
   specify
-    (A => Y) = (0.1471, 0.1549);
+    (A => Y) = (0.1471, 0.155);
   endspecify
 endmodule
 `endcelldefine

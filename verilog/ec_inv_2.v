@@ -9,7 +9,7 @@ module ec_inv_2 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.07168, 0.07067);
+    (A => Y) = (0.07197, 0.07104);
   endspecify
 endmodule
 `endcelldefine

@@ -24,6 +24,11 @@ SETTLED = 0.1
 # Transients per deck, so that one cell at one corner spreads over several workers
 DECK_RUNS = 12
 
+# An output edge on the smallest load lasts under 30 ps. With the latch and flop decks' 10 ps step, ec_buf_4's
+# 20 to 80% rise at the slow corner (50 ps, 1 fF) read 30.20 ps, against 28.19 ps with 3 ps steps and 28.05 ps
+# with 1 ps, so the static cells take 3 ps.
+MAX_STEP = 3e-12
+
 # Cells: inputs, the output and its function in Liberty's syntax, and the index grids in ns and pF. The last load
 # is the output's max_capacitance; ec_buf_4 drives CK and SE in the routed block, up to about 60 fF. The slews are
 # dense below 0.2 ns because the delay bends there. With eight slews and six loads, bilinear interpolation stays
@@ -315,7 +320,7 @@ class CombJob:
         for number, first in enumerate(range(0, len(runs), DECK_RUNS)):
             title = f"{self.prefix}.arc.{number}"
             self.runs[title] = runs[first:first + DECK_RUNS]
-            decks.append(flop.transient_deck(self.cell, self.corner, title, self.runs[title]))
+            decks.append(flop.transient_deck(self.cell, self.corner, title, self.runs[title], max_step=MAX_STEP))
         leakage, self.leakage_states = leakage_deck(self.cell, self.corner, f"{self.prefix}.leakage")
         return decks + [leakage]
 
