@@ -125,13 +125,8 @@ def subcircuit_ports(path, name):
     raise ConfigError(f"{name}: no .subckt {name} in {path}")
 
 
-def comb_cell(name, settings, corner, area, netlist):
-    """A static cell from COMBS. A [[cell]] entry may give its ports in another order; the netlist must agree."""
-    entry = COMBS.get(name)
-    if entry is None:
-        raise ConfigError(f"{name}: no entry in comb.COMBS with its inputs and function")
-    inputs, output, function = tuple(entry["inputs"]), entry["output"], entry["function"]
-    ports = ["VDD", "VSS", *inputs, output]
+def checked_ports(name, ports, settings, netlist):
+    """The cell's ports in the order of its [[cell]] entry, if it has one; the netlist must agree."""
     if name in settings.cells:
         configured = settings.cells[name].ports
         if sorted(configured) != sorted(ports):
@@ -140,6 +135,16 @@ def comb_cell(name, settings, corner, area, netlist):
     found = subcircuit_ports(netlist, name)
     if found is not None and [port.upper() for port in found] != ports:
         raise ConfigError(f"{name}: {netlist} has ports {' '.join(found)}, not {' '.join(ports)}")
+    return ports
+
+
+def comb_cell(name, settings, corner, area, netlist):
+    """A static cell from COMBS. A [[cell]] entry may give its ports in another order; the netlist must agree."""
+    entry = COMBS.get(name)
+    if entry is None:
+        raise ConfigError(f"{name}: no entry in comb.COMBS with its inputs and function")
+    inputs, output, function = tuple(entry["inputs"]), entry["output"], entry["function"]
+    ports = checked_ports(name, ["VDD", "VSS", *inputs, output], settings, netlist)
     if not re.fullmatch(r"[\w\s!&|^()]+", function):
         raise ConfigError(f"{name}: '{function}' is not a function of its inputs")
     unknown = [pin for pin in lib.expression_pins(function) if pin not in inputs]

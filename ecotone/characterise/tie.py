@@ -2,7 +2,7 @@
 from dataclasses import dataclass
 
 from .. import liberty as lib
-from .comb import subcircuit_ports
+from .comb import checked_ports
 from .config import ConfigError
 from .measure import MeasureError
 from .ngspice import OPTIONS, Deck, model_lines
@@ -30,15 +30,7 @@ def tie_cell(name, settings, corner, area, netlist):
     outputs = TIES.get(name)
     if outputs is None:
         raise ConfigError(f"{name}: no entry in tie.TIES with its outputs")
-    ports = ["VDD", "VSS", *outputs]
-    if name in settings.cells:
-        configured = settings.cells[name].ports
-        if sorted(configured) != sorted(ports):
-            raise ConfigError(f"{name}: the [[cell]] ports {' '.join(configured)} are not {' '.join(ports)}")
-        ports = list(configured)
-    found = subcircuit_ports(netlist, name)
-    if found is not None and [port.upper() for port in found] != ports:
-        raise ConfigError(f"{name}: {netlist} has ports {' '.join(found)}, not {' '.join(ports)}")
+    ports = checked_ports(name, ["VDD", "VSS", *outputs], settings, netlist)
     return TieCell(name, ports, area, netlist, corner.vdd, dict(outputs))
 
 
