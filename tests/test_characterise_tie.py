@@ -3,6 +3,7 @@ import pytest
 from ecotone import liberty as lib, verilog
 from ecotone.characterise import config, run, tie
 from ecotone.characterise.measure import MeasureError
+from ecotone.characterise.ngspice import Deck, Pool
 
 CASES = run.ROOT / "tests" / "cases" / "characterise_comb"
 SETTINGS = config.read(CASES / "comb.toml")
@@ -78,3 +79,15 @@ def test_a_cell_with_an_input_is_no_tie():
     group, = lib.groups(lib.parse(text), "cell")
     with pytest.raises(verilog.VerilogError, match="case: not a tie cell"):
         verilog.tie_model(group)
+
+
+def test_leakage_against_a_transient(tmp_path):
+    # The operating point's supply power against the mean over a microsecond of transient, a second simulation
+    cell = tiehl()
+    deck = tie.leakage_deck(cell, TYPICAL, "tie_op")
+    transient = deck.text.replace(".control\nop\n", ".control\ntran 1e-9 1e-6\n").replace(
+        "print leak\n", "meas tran mean avg leak from=0.5e-6 to=1e-6\nprint mean\n")
+    operating, averaged = Pool(tmp_path, 1).run([deck, Deck("tie_tran", transient)])
+    leakage = tie.measured(cell, operating.printed, "tie_op")
+    assert leakage > 0
+    assert averaged.printed["mean"] * 1e12 == pytest.approx(leakage, rel=0.05)
