@@ -21,8 +21,8 @@ venvs: .venv/done .venv-hdl/done
 
 .venv/done:
 	$(PYTHON_EXE) -m venv --system-site-packages .venv
-	.venv/bin/pip install --quiet pytest==8.3.4
-	$(PYTHON) -c "import klayout.db, numpy, pytest"
+	.venv/bin/pip install --quiet pytest==8.3.4 matplotlib==3.11.2
+	$(PYTHON) -c "import klayout.db, klayout.lay, numpy, pytest, matplotlib"
 	touch $@
 
 .venv-hdl/done:
@@ -97,13 +97,33 @@ build/block/pipe/6_final.odb: build/platform/done $(GDS) $(wildcard lef/*.lef li
 	    ECOTONE_ROOT=$(CURDIR) NUM_CORES=$(NUM_CORES) > flow.log 2>&1 || { tail -40 flow.log; exit 1; }
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.v build/block/pipe/
 
+# Datasheets: doc/datasheets/*.rst are generated from the views and the last sign-off report, and committed.
+# The pictures stay in build/datasheets.
+.PHONY: datasheets check-datasheets update-datasheets
+TSEL_EXTRACTED := $(foreach cell,tsel_pbuf tsel_nbuf tsel_pao21 tsel_nxor2,build/extracted/$(cell).spice)
+
+datasheets: $(GDS) $(TSEL_EXTRACTED) | .venv/done
+	rm -rf build/datasheets/rst
+	$(PYTHON) -m ecotone.datasheet --out build/datasheets/rst --pictures build/datasheets
+
+check-datasheets: datasheets
+	@diff -r -q build/datasheets/rst doc/datasheets || { echo "doc/datasheets differs from a fresh build (make update-datasheets)"; exit 1; }
+	@echo "doc/datasheets matches a fresh build"
+
+update-datasheets: datasheets
+	mkdir -p doc/datasheets
+	rm -f doc/datasheets/*.rst
+	cp build/datasheets/rst/*.rst doc/datasheets/
+
 # Sign-off and tests
 signoff: views block
 	signoff run signoff/ecotone.toml
 
+# The datasheets quote the report of this run, so they are compared after it
 test: views block .venv-hdl/done
 	time $(PYTHON) -m pytest -q tests
 	time signoff run signoff/ecotone.toml
+	time $(MAKE) --no-print-directory check-datasheets
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
