@@ -381,7 +381,6 @@ def function_part(sheet, project, cell, liberty):
     pins = pins_of(cell)
     outputs = [pin for pin in pins.values() if direction(pin) == "output"]
     inputs = [pin for pin, group in pins.items() if direction(group) == "input" and group["attrs"].get("clock") != "true"]
-    clocks = [pin for pin, group in pins.items() if group["attrs"].get("clock") == "true"]
     source = shown(project, liberty)
     try:
         latches, flops = lib.groups(cell, "latch"), lib.groups(cell, "ff")
@@ -434,7 +433,6 @@ def function_part(sheet, project, cell, liberty):
             raise DatasheetError(f"{shown(project, liberty)}: {name} has no output")
     except (lib.LibertyError, KeyError) as error:
         raise DatasheetError(f"{shown(project, liberty)}: the function of {name} cannot be read ({error})") from None
-    return clocks
 
 
 def invert(value):
@@ -476,8 +474,7 @@ def pin_part(sheet, project, name, macro, libraries, lef_path):
             for corner in project.corners:
                 level = levels_of(project, name, pin, corner)
                 if level is None:
-                    level = "0 / " + figure(corner.vdd) if pin not in ("VSS",) else "0"
-                    level = figure(corner.vdd) if pin == "VDD" else level
+                    level = {"VDD": figure(corner.vdd), "VSS": "0"}.get(pin, f"0 / {figure(corner.vdd)}")
                 row.append(level)
         rows.append(row)
     missing = [pin for pin in pins if pin not in macro["pins"]]
@@ -647,9 +644,10 @@ def bench_part(sheet, project, name, report, report_path):
         unit = row.get("unit", "")
         table.append([row["name"], row.get("about", ""), bench, f"{figure(found.worst)} {unit}".strip(), found.corner,
                       f"{figure(found.least)} to {figure(found.greatest)}", found.limit, found.status])
-    sheet.paragraph(f"Figures of the specification rows that bear on this cell, as the last signoff run "
-                    f"{shown(project, project.config)} wrote them, on the extracted netlists. Worst is the worst value "
-                    "over the corners, at the corner named, and the range spans every corner.")
+    sheet.paragraph(f"The specification rows that bear on this cell, as the report of the last run of signoff "
+                    f"run {shown(project, project.config)} gives them. Every bench runs on the extracted netlists. "
+                    "Worst is the worst value over the corners, found at the corner named, and the range spans "
+                    "every corner.")
     sheet.table(["Row", "About", "Bench", "Worst", "Corner", "Range", "Limit", "Status"], table)
 
 
@@ -725,8 +723,7 @@ def write_sheet(project, name, report, report_path, kit, kit_name):
     elif ports:
         raise DatasheetError(f"{name}: {shown(project, verilog_path)} has ports but no corner's Liberty has the cell")
 
-    sheet.paragraph(f"{summary[0].upper() + summary[1:] if summary else name}. The Verilog model is "
-                    f"{shown(project, verilog_path)}.")
+    sheet.paragraph(f"Verilog model {shown(project, verilog_path)}: {summary or module}.")
     sheet.heading("Function")
     if libraries:
         function_part(sheet, project, libraries[0][1], project.root / libraries[0][0].liberty)
@@ -760,11 +757,11 @@ def write(cells=None, out=OUT, report=None, config=CONFIG, root=ROOT, kit_libert
         raise DatasheetError(f"{report_path} is the report of {report_data.get('name')}, not {project.name}")
     kit_tree = read_liberty(kit_liberty)
     kit_name = kit_tree["name"]
-    written = []
     texts = {name: write_sheet(project, name, report_data, report_path, liberty_cells(kit_tree), kit_name)
              for name in cells}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
+    written = []
     for name, text in texts.items():
         path = out / f"{name}.rst"
         path.write_text(text)
@@ -823,7 +820,7 @@ def run_cascade(project, folder, netlists):
                                    for cell, (instance, y, yn) in instances.items()}
 
 
-def draw_cascade(png, cell, time, phi, instance, y, yn):
+def draw_cascade(png, cell, corner, time, phi, instance, y, yn):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -835,7 +832,7 @@ def draw_cascade(png, cell, time, phi, instance, y, yn):
     axes.plot(time * 1e9, yn, label="YN")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("V")
-    axes.set_title(f"{cell} ({instance}) in tsel_cascade")
+    axes.set_title(f"{cell} ({instance}) in tsel_cascade at {corner}")
     axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0))
     axes.grid(alpha=0.3)
     figure_.tight_layout()
@@ -860,7 +857,7 @@ def pictures(cells=None, folder=PICTURES, config=CONFIG, root=ROOT):
             if name not in outputs:
                 raise DatasheetError(f"{shown(project, CASCADE)} holds no instance of {name}")
             instance, y, yn = outputs[name]
-            draw_cascade(folder / f"{name}_cascade.png", name, time, phi, instance, y, yn)
+            draw_cascade(folder / f"{name}_cascade.png", name, project.corners[0].name, time, phi, instance, y, yn)
             drawn.append(folder / f"{name}_cascade.png")
     return drawn
 

@@ -13,10 +13,10 @@ kit's 1.2 V devices.
 On a fresh machine of the project's kind, from the repository's root:
 
     make          # builds the library and the routed block into build/, and runs signoff
-    make test     # runs the tests, then `signoff run signoff/ecotone.toml`
+    make test     # runs the tests, then `signoff run signoff/ecotone.toml`, then compares the datasheets
 
 `make` creates the two Python environments it needs on first use (`.venv`
-with pytest on top of the machine's KLayout Python, and `.venv-hdl` with
+with pytest and matplotlib on top of the machine's KLayout Python, and `.venv-hdl` with
 Hdl21 and ihp-hdl21). No Debian package beyond the machine's image is used.
 
 ## Tools
@@ -44,6 +44,7 @@ last line reads `SIGNOFF OPEN`, and `make test` prints the list.
 | `block/platform/` | our part of the OpenROAD platform: tracks, grid, row packing |
 | `block/pipe/` | the routed block: structural netlist, SDC, flow configuration |
 | `doc/` | template, design review, budget, routed block |
+| `doc/datasheets/` | one generated datasheet per cell |
 | `tests/` | pytest tests, with our own inputs in `tests/cases/` |
 
 Schematics are written in Hdl21 with ihp-hdl21 (7.0.0, in `.venv-hdl`). Each
@@ -70,3 +71,21 @@ The routed block is built by `make block`, which assembles the platform in
 OpenROAD-flow-scripts with `NUM_CORES` taken from `nproc`. The results are
 copied to `build/block/pipe/` (`6_final.odb`, `.gds`, `.def`, `.v`), and the
 flow's log is `build/block/flow.log`.
+
+## Datasheets
+
+Every cell of the library has a datasheet, `doc/datasheets/CELL.rst`. It is
+written by `python -m ecotone.datasheet` from the committed Liberty, Verilog
+model and LEF, and from the spec figures in the report of the last `signoff
+run` (`build/signoff/ecotone/report.json`), and it names the file and corner
+or the bench and corner behind each figure. The sheets are generated files,
+committed with their generator. A missing or unreadable report or Liberty
+file, or a figure that the report lacks, stops the writer.
+
+`make datasheets` writes the sheets into `build/datasheets/rst` and draws the
+pictures into `build/datasheets/`: each layout from `build/gds` by KLayout,
+and PHI, Y and YN of every TSEL gate from one ngspice run of the cascade
+bench on the extracted netlists. The pictures are never committed.
+`make update-datasheets` copies the rebuilt sheets into `doc/datasheets/`.
+`make test` runs `make check-datasheets` after its sign-off run, so a sheet
+that differs from a fresh build fails the test and the file is named.
