@@ -20,7 +20,8 @@ OUT = ROOT / "build" / "datasheets" / "rst"
 PICTURES = ROOT / "build" / "datasheets"
 KIT_LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
                / "sg13g2_stdcell_typ_1p20V_25C.lib")
-LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+LAYER_PROPERTIES = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
+                    / "sg13g2.lyp")
 CASCADE = ROOT / "benches" / "tsel_cascade.sp"
 
 # Nearest kit cell of each of ours, by the function a static design would use
@@ -243,7 +244,8 @@ def spec_figure(report, row, path):
         if match is None:
             raise DatasheetError(f"{path} has no spec item for row {name} ({row.get('figure')})")
     if match is None:
-        raise DatasheetError(f"{path}: the spec item {name} reads '{items[0].get('text')}', which the writer cannot read")
+        raise DatasheetError(f"{path}: the spec item {name} reads '{items[0].get('text')}', "
+                             "which the writer cannot read")
     try:
         least, greatest = float(match["least"]), float(match["greatest"])
     except ValueError:
@@ -380,7 +382,8 @@ def function_part(sheet, project, cell, liberty):
     name = cell["name"]
     pins = pins_of(cell)
     outputs = [pin for pin in pins.values() if direction(pin) == "output"]
-    inputs = [pin for pin, group in pins.items() if direction(group) == "input" and group["attrs"].get("clock") != "true"]
+    inputs = [pin for pin, group in pins.items()
+              if direction(group) == "input" and group["attrs"].get("clock") != "true"]
     source = shown(project, liberty)
     try:
         latches, flops = lib.groups(cell, "latch"), lib.groups(cell, "ff")
@@ -406,16 +409,17 @@ def function_part(sheet, project, cell, liberty):
             force_pin = force.lstrip("!") if force else None
             data = [pin for pin in inputs if pin != force_pin]
             taken = re.sub(rf"\b{re.escape(state)}\b", "Q", flop["attrs"]["next_state"])
-            sheet.paragraph(f"A flip-flop that takes {taken} at the rising edge of {clock}"
-                            + (f" and is {'cleared' if forced == 0 else 'set'} while {force_pin} is low" if force else "")
-                            + f", from the ff group in {source}. Q in the table is the state before the edge.")
+            action = f" and is {'cleared' if forced == 0 else 'set'} while {force_pin} is low" if force else ""
+            sheet.paragraph(f"A flip-flop that takes {taken} at the rising edge of {clock}{action}, from the ff "
+                            f"group in {source}. Q in the table is the state before the edge.")
             rows = []
+            positive = [pin["attrs"].get("function") == state for pin in outputs]
             if force:
-                rows.append(["0", "any", *("any" for _ in data),
-                             *(str(forced if pin["attrs"].get("function") == state else 1 - forced) for pin in outputs)])
+                rows.append(["0", "any", *("any" for _ in data), *(str(forced if sense else 1 - forced)
+                                                                   for sense in positive)])
             for vector in legal_vectors(project, name, data):
                 next_state = holding(flop["attrs"]["next_state"], state, vector)
-                values = [next_state if pin["attrs"].get("function") == state else invert(next_state) for pin in outputs]
+                values = [next_state if sense else invert(next_state) for sense in positive]
                 rows.append((["1"] if force else []) + ["rise", *map(str, vector.values()), *values])
             header = ([force_pin] if force else []) + [clock, *data, *(pin["name"] for pin in outputs)]
             sheet.table(header, rows)
@@ -427,7 +431,8 @@ def function_part(sheet, project, cell, liberty):
             sheet.paragraph(f"A static cell with {functions}, from the output functions in {source}.")
             rows = []
             for vector in legal_vectors(project, name, inputs):
-                rows.append([*vector.values(), *(int(lib.evaluate(pin["attrs"]["function"], vector)) for pin in outputs)])
+                rows.append([*vector.values(),
+                             *(int(lib.evaluate(pin["attrs"]["function"], vector)) for pin in outputs)])
             sheet.table([*inputs, *(pin["name"] for pin in outputs)], rows)
         else:
             raise DatasheetError(f"{shown(project, liberty)}: {name} has no output")
@@ -579,8 +584,8 @@ def timing_part(sheet, project, name, libraries):
                 for table in ("rise_power", "fall_power"):
                     value, slew, load = middle(group, table, where)
                     values.append(figure(value * PICO))
-                energy.append([arc, corner.name, figure(slew * PICO), figure(load * PICO) if load is not None else "none",
-                               *values])
+                shown_load = figure(load * PICO) if load is not None else "none"
+                energy.append([arc, corner.name, figure(slew * PICO), shown_load, *values])
     sources = " and ".join(f"{shown(project, corner.liberty)} ({corner.name})" for corner, _ in libraries)
     if rows:
         sheet.heading("Delay and transition")
