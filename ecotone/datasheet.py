@@ -486,15 +486,16 @@ def pin_part(sheet, project, name, macro, libraries, lef_path):
     if missing:
         raise DatasheetError(f"{name}: Liberty pins {', '.join(missing)} are not in {shown(project, lef_path)}")
     sheet.table(header, rows)
-    sources = [f"directions and uses from {shown(project, lef_path)}"]
+    text = f"Directions and uses come from {shown(project, lef_path)}"
     if typical:
-        sources.append("capacitances from " + " and ".join(f"{shown(project, corner.liberty)} ({corner.name})"
-                                                          for corner, _ in libraries))
+        text += ", and capacitances from " + " and ".join(f"{shown(project, corner.liberty)} ({corner.name})"
+                                                         for corner, _ in libraries)
+    text += "."
     if levelled:
-        sources.append(f"levels from the cell's levels and bias in {shown(project, project.config)} at each "
-                       "corner's vdd, vpref and vnref. An input's levels are its low and high drive, an output's "
-                       "its highest 0 and lowest 1")
-    sheet.paragraph(f"The table gives {'; '.join(sources)}.".replace("; ", ", ").replace(". An", "; an"))
+        text += (f" Levels follow the cell's levels and bias in {shown(project, project.config)} at each corner's "
+                 "vdd, vpref and vnref. An input's levels are its low and high drive, and an output's are its "
+                 "highest 0 and lowest 1.")
+    sheet.paragraph(text)
 
 
 def area_part(sheet, project, name, macro, kit, kit_name, lef_path):
