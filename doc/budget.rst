@@ -84,6 +84,53 @@ the hour. The characterisation of the two new gates (about 1,100
 worker-seconds) and their share of the arcs check are most of the growth.
 This stands in ``signoff/pending`` as ci:two_core_hour.
 
+With the row cells
+------------------
+
+A clean clone of commit a320255 (all thirteen cells, the pipe block with
+every row cell) ran ``bash .ci/run`` under ``taskset -c 0,1`` to the end,
+green, in 69 min 47 s (2026-12-20), with other jobs on the other six cores.
+This is the first whole 2-core run since the eight-cell estimate, and it is
+ten minutes past the hour, which ci:two_core_hour in ``signoff/pending``
+still records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 2 cores, wall
+     - 2 cores, worker-s
+   * - Install (venvs)
+     - 60 s
+     - 58
+   * - Layout and LEF
+     - 32 s
+     - 33
+   * - Extraction and characterisation (491 ngspice runs)
+     - 1,921 s
+     - 3,774
+   * - Block flow
+     - 204 s
+     - 245
+   * - Tests (pytest, 618 tests)
+     - 281 s
+     - 323
+   * - ``signoff run``, twelve faults included
+     - 1,688 s
+     - 3,103
+   * - Whole of ``.ci/run``
+     - 69 min 47 s
+     - 7,537
+
+In ``signoff run`` the longest checks were arcs (973 s), faults (713 s),
+spec (636 s) and logic (579 s); checks run side by side, so these add up to
+more than the step. An 8-core run of the same commit took 28 min 37 s, and a
+6-core run (``taskset -c 2-7``) of commit 1e09428, which adds the datasheets
+and their comparison (38 s), took 34 min 52 s. The characterisation is half
+of the 2-core run, and the flops' constraint searches (about 1,450
+worker-seconds of 4,043 in the 8-worker run of commit 32e94c8) are its
+largest part, so they are the first place to cut.
+
 Characterisation
 ----------------
 
