@@ -58,38 +58,34 @@ def test_garbled_report_fails(tmp_path):
         build(tmp_path / "out", report)
 
 
-def test_report_without_spec_check_fails(tmp_path):
+def altered_report(tmp_path, change):
     data = json.loads(REPORT.read_text())
-    del data["checks"]["spec"]
+    change(data)
     report = tmp_path / "report.json"
     report.write_text(json.dumps(data))
+    return report
+
+
+def test_report_without_spec_check_fails(tmp_path):
+    report = altered_report(tmp_path, lambda data: data["checks"].pop("spec"))
     with pytest.raises(sheets.DatasheetError, match="has no spec check"):
         build(tmp_path / "out", report)
 
 
 def test_report_without_the_figure_fails(tmp_path):
-    data = json.loads(REPORT.read_text())
-    del data["figures"]["spec.standin_leakage"]
-    report = tmp_path / "report.json"
-    report.write_text(json.dumps(data))
+    report = altered_report(tmp_path, lambda data: data["figures"].pop("spec.standin_leakage"))
     with pytest.raises(sheets.DatasheetError, match="no figure for spec row standin_leakage"):
         build(tmp_path / "out", report)
 
 
 def test_report_without_the_item_fails(tmp_path):
-    data = json.loads(REPORT.read_text())
-    data["checks"]["spec"]["items"] = []
-    report = tmp_path / "report.json"
-    report.write_text(json.dumps(data))
+    report = altered_report(tmp_path, lambda data: data["checks"]["spec"].update(items=[]))
     with pytest.raises(sheets.DatasheetError, match="no spec item for row standin_leakage"):
         build(tmp_path / "out", report)
 
 
 def test_report_of_another_configuration_fails(tmp_path):
-    data = json.loads(REPORT.read_text())
-    data["name"] = "other"
-    report = tmp_path / "report.json"
-    report.write_text(json.dumps(data))
+    report = altered_report(tmp_path, lambda data: data.update(name="other"))
     with pytest.raises(sheets.DatasheetError, match="report of other, not standin"):
         build(tmp_path / "out", report)
 
