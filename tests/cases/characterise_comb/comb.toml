@@ -16,7 +16,7 @@ temp = 125
 [library]
 cells = ["ec_inv_2", "ec_buf_4", "ec_nand2_case"]
 
-# Ports in another order than the table's, as the lead may write them
+# Ports in another order than the table's, as a [[cell]] entry may give them
 [[cell]]
 name = "ec_nand2_case"
 ports = "VDD VSS B A Y"
