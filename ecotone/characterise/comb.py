@@ -1,5 +1,4 @@
 """Single-output static CMOS cells: decks, measurements and Liberty groups."""
-import itertools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 from .. import liberty as lib
 from . import flop, measure
 from .config import ConfigError
-from .latch import Run
+from .latch import Run, deciding_states, label, sense, vectors
 from .measure import MeasureError
 from .ngspice import OPTIONS, RAMP, Deck, model_lines
 
@@ -72,6 +71,10 @@ class CombCell:
         return {}
 
     @property
+    def logic_inputs(self):
+        return list(self.inputs)
+
+    @property
     def max_capacitance(self):
         return self.loads[-1]
 
@@ -80,37 +83,6 @@ class CombCell:
 
     def value(self, state):
         return lib.evaluate(self.function, state)
-
-
-def vectors(cell, fixed=None):
-    """Every assignment of the inputs that agrees with `fixed`, in the order of the inputs."""
-    fixed = fixed or {}
-    free = [pin for pin in cell.inputs if pin not in fixed]
-    found = []
-    for values in itertools.product((False, True), repeat=len(free)):
-        state = {**fixed, **dict(zip(free, values))}
-        found.append({pin: state[pin] for pin in cell.inputs})
-    return found
-
-
-def deciding_states(cell, pin):
-    """The side states of the other inputs in which `pin` decides the output."""
-    found = []
-    for state in vectors(cell, {pin: False}):
-        side = {other: value for other, value in state.items() if other != pin}
-        if cell.value({**side, pin: False}) != cell.value({**side, pin: True}):
-            found.append(side)
-    return found
-
-
-def sense(cell, pin):
-    rising = {cell.value({**side, pin: True}) for side in deciding_states(cell, pin)}
-    return {frozenset({True}): "positive_unate", frozenset({False}): "negative_unate"}.get(frozenset(rising),
-                                                                                           "non_unate")
-
-
-def label(state):
-    return "&".join(pin if value else f"!{pin}" for pin, value in state.items())
 
 
 def subcircuit_ports(path, name):

@@ -99,18 +99,23 @@ class LatchCell:
     def inputs(self):
         return [self.clock, *(pin for pair in self.pairs.items() for pin in pair)]
 
+    @property
+    def logic_inputs(self):
+        """The true inputs that the function reads."""
+        return list(self.pairs)
+
     def value(self, state):
         return bool(self.function(state))
 
 
 def vectors(cell, fixed=None):
-    """Every assignment of the true inputs that agrees with `fixed`, in the order of the pairs."""
+    """Every assignment of the cell's logic inputs that agrees with `fixed`, in their order."""
     fixed = fixed or {}
-    free = [pin for pin in cell.pairs if pin not in fixed]
+    free = [pin for pin in cell.logic_inputs if pin not in fixed]
     found = []
     for values in itertools.product((False, True), repeat=len(free)):
         state = {**fixed, **dict(zip(free, values))}
-        found.append({pin: state[pin] for pin in cell.pairs})
+        found.append({pin: state[pin] for pin in cell.logic_inputs})
     return found
 
 
