@@ -313,8 +313,7 @@ def write(library=TYPICAL, out=OUT, cells=None):
     tree = lib.parse(library.read_text())
     found = {cell["name"]: cell for cell in lib.groups(tree, "cell")}
     cells = cells or [name for name, cell in found.items()
-                      if lib.groups(cell, "latch") or lib.groups(cell, "ff") or static_cell(cell)
-                      or tie_cell(cell)]
+                      if lib.groups(cell, "latch") or lib.groups(cell, "ff") or static_cell(cell)]
     written = []
     for name in cells:
         if name not in found:
