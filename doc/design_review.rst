@@ -301,6 +301,26 @@ and 54% of the rise and the N gates at 48% and 47%), a latency of four P
 stages, and the reference overlap, with no wrong bit at ss from 280 MHz down
 to 10 MHz.
 
+Faults found in the landed library
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - TSEL arcs were taken with the other output open, and setup and hold
+       at 3 fF with vnref low, so STA passed late data.
+     - Both outputs loaded alike. Constraints indexed on load, at both low
+       levels.
+     - tsel_loaded rows.
+
 Faults planted in both views
 ----------------------------
 

@@ -319,9 +319,15 @@ def table_of(group, name, where):
     try:
         index_1 = lib.floats(attrs["index_1"][0][0])
         index_2 = lib.floats(attrs["index_2"][0][0]) if "index_2" in attrs else None
+        index_3 = lib.floats(attrs["index_3"][0][0]) if "index_3" in attrs else None
         rows = [lib.floats(row) for row in attrs["values"][0]]
     except (KeyError, IndexError, ValueError):
         raise DatasheetError(f"{where}: {name} has no readable index and values") from None
+    if index_3:
+        # a TSEL constraint's output load, shown at its greatest entry
+        if not index_2 or len(rows) != len(index_1) * len(index_2) or any(len(row) != len(index_3) for row in rows):
+            raise DatasheetError(f"{where}: {name} values do not fit the index")
+        rows = [[max(rows[i * len(index_2) + j]) for j in range(len(index_2))] for i in range(len(index_1))]
     width = len(index_2) if index_2 else len(index_1)
     if (index_2 and len(rows) != len(index_1)) or any(len(row) != width for row in rows):
         raise DatasheetError(f"{where}: {name} values do not fit the index")
@@ -598,7 +604,8 @@ def timing_part(sheet, project, name, libraries):
     if constraints:
         sheet.heading("Constraints")
         sheet.paragraph(f"Setup, hold, recovery and removal from {sources}, at the middle related-pin slew and "
-                        "the first constrained-pin slew, as the Verilog model's checks take them.")
+                        "the first constrained-pin slew, as the Verilog model's checks take them. Where a table is "
+                        "also indexed on the output load, the figure is its greatest over the loads.")
         sheet.table(["Check", "Corner", "Related slew (ps)", "Constrained slew (ps)", "Rise (ps)", "Fall (ps)"],
                     constraints)
     leakage = []
@@ -666,6 +673,11 @@ def tsel_part(sheet, project, name):
                     "and setup and hold checks refer to PHI's 50% crossings, so a block's SDC must put PHI's "
                     "edges there. With a ramp of T/4, the rising crossing lies T/8 before the crest and the "
                     "falling one 3T/8 after the crest begins.")
+    sheet.paragraph("Each delay is taken with Y and YN loaded alike, as the input pair of the next gate loads "
+                    "them, and the load index is that of each output. Setup and hold are also indexed on the load "
+                    "of Y (related_out_total_output_net_capacitance), since a heavier load moves the setup later. "
+                    "A P gate's setup and hold serve inputs that are low at vnref, from an N gate, and at 0 V, from "
+                    "a static cell.")
     sheet.paragraph("The resonant PHI generator and the reference generator are not built. A block takes PHI, "
                     "PREF and NREF from outside the library.")
     sheet.paragraph("The references must track process and temperature, because no fixed pair holds over both "

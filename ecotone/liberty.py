@@ -11,6 +11,8 @@ LEAKAGE_UNIT = "1pW"
 VARIABLES = {
     "delay": ("input_net_transition", "total_output_net_capacitance"),
     "constraint": ("related_pin_transition", "constrained_pin_transition"),
+    "loaded_constraint": ("related_pin_transition", "constrained_pin_transition",
+                          "related_out_total_output_net_capacitance"),
     "energy": ("input_transition_time", "total_output_net_capacitance"),
     "passive": ("input_transition_time",),
 }
@@ -22,18 +24,31 @@ class LibertyError(Exception):
 
 @dataclass
 class Table:
+    """A lookup table; a third index makes `values` a list of rows of lists, one list per (index_1, index_2)."""
     kind: str
     index_1: list
     index_2: list = None
     values: list = None
+    index_3: list = None
+
+    def indices(self):
+        return [index for index in (self.index_1, self.index_2, self.index_3) if index]
 
     def template(self):
         if self.kind not in VARIABLES:
             raise LibertyError(f"unknown table kind {self.kind}")
-        size = f"{len(self.index_1)}x{len(self.index_2)}" if self.index_2 else f"{len(self.index_1)}"
-        return f"{self.kind}_{size}"
+        if len(self.indices()) != len(VARIABLES[self.kind]):
+            raise LibertyError(f"a {self.kind} table takes {len(VARIABLES[self.kind])} indices")
+        return f"{self.kind}_{'x'.join(str(len(index)) for index in self.indices())}"
 
     def rows(self):
+        if self.index_3:
+            if len(self.values) != len(self.index_1) or any(len(row) != len(self.index_2) for row in self.values):
+                raise LibertyError(f"{self.template()}: values do not fit the index")
+            rows = [list(entry) for row in self.values for entry in row]
+            if any(len(row) != len(self.index_3) for row in rows):
+                raise LibertyError(f"{self.template()}: values do not fit the index")
+            return rows
         if self.index_2:
             rows = [list(row) for row in self.values]
             if len(rows) != len(self.index_1) or any(len(row) != len(self.index_2) for row in rows):
@@ -51,6 +66,7 @@ class Timing:
     tables: dict
     timing_sense: str = None
     when: str = None
+    related_output_pin: str = None
 
 
 @dataclass
@@ -129,9 +145,8 @@ def _values(rows):
 def _table(name, table, indent):
     pad = " " * indent
     lines = [f"{pad}{name} ({table.template()}) {{"]
-    lines.append(f'{pad}  index_1 ("{", ".join(number(value) for value in table.index_1)}");')
-    if table.index_2:
-        lines.append(f'{pad}  index_2 ("{", ".join(number(value) for value in table.index_2)}");')
+    for position, index in enumerate(table.indices(), 1):
+        lines.append(f'{pad}  index_{position} ("{", ".join(number(value) for value in index)}");')
     lines.append(f"{pad}  values ({_values(table.rows())});")
     lines.append(f"{pad}}}")
     return lines
@@ -140,6 +155,8 @@ def _table(name, table, indent):
 def _timing(timing, indent):
     pad = " " * indent
     lines = [f"{pad}timing () {{", f'{pad}  related_pin : "{timing.related_pin}";']
+    if timing.related_output_pin:
+        lines.append(f'{pad}  related_output_pin : "{timing.related_output_pin}";')
     if timing.when:
         lines.append(f'{pad}  when : "{timing.when}";')
     if timing.timing_sense:
@@ -235,9 +252,8 @@ def _templates(cells):
         lines.append(f"  {keyword} ({name}) {{")
         for number_, variable in enumerate(VARIABLES[table.kind], 1):
             lines.append(f"    variable_{number_} : {variable};")
-        lines.append(f'    index_1 ("{", ".join(number(value) for value in table.index_1)}");')
-        if table.index_2:
-            lines.append(f'    index_2 ("{", ".join(number(value) for value in table.index_2)}");')
+        for position, index in enumerate(table.indices(), 1):
+            lines.append(f'    index_{position} ("{", ".join(number(value) for value in index)}");')
         lines.append("  }")
     return lines
 

@@ -17,6 +17,8 @@ class VerilogError(Exception):
 
 
 def _table(timing, name, where):
+    """The table's first two indices and rows. A third index, the output load of a TSEL constraint, is taken at
+    its greatest entry, which holds at every load."""
     tables = [group for group in timing["groups"] if group["type"] == name]
     if len(tables) != 1:
         raise VerilogError(f"{where}: no single {name} table")
@@ -24,6 +26,11 @@ def _table(timing, name, where):
     index_1 = lib.floats(table["attrs"]["index_1"][0][0])
     index_2 = lib.floats(table["attrs"]["index_2"][0][0]) if "index_2" in table["attrs"] else [None]
     rows = [lib.floats(row) for row in table["attrs"]["values"][0]]
+    if "index_3" in table["attrs"]:
+        index_3 = lib.floats(table["attrs"]["index_3"][0][0])
+        if len(rows) != len(index_1) * len(index_2) or any(len(row) != len(index_3) for row in rows):
+            raise VerilogError(f"{where}: {name} values do not fit the index")
+        rows = [[max(rows[i * len(index_2) + j]) for j in range(len(index_2))] for i in range(len(index_1))]
     if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
         raise VerilogError(f"{where}: {name} values do not fit the index")
     return index_1, index_2, rows

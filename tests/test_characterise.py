@@ -9,7 +9,7 @@ from ecotone.characterise.ngspice import (Deck, Pool, SpiceError, check_log, gro
                                          read_wave)
 from ecotone.liberty import Corner
 
-from test_liberty import SETTINGS, TYPICAL, p_cell, pao21_cell
+from test_liberty import SETTINGS, TYPICAL, n_cell, p_cell, pao21_cell
 
 CASES = run.ROOT / "tests" / "cases" / "characterise"
 
@@ -106,7 +106,7 @@ def _hold_run(cell, glitch):
     y = np.full_like(time, swing)
     y[(time > 6e-9) & (time < 6.5e-9)] -= glitch * swing
     wave = {"time": time, "v(y)": y, "v(yn)": np.zeros_like(time)}
-    facts = {"point": (0, 0, False, "A", ()), "offset": 0.0, "judge": 11e-9, "change": 5e-9, "want": True}
+    facts = {"point": (0, 0, False, "A", (), 0, 0), "offset": 0.0, "judge": 11e-9, "change": 5e-9, "want": True}
     return latch.Run("hold", {}, {}, 12e-9, facts), wave
 
 
@@ -119,9 +119,58 @@ def test_hold_allows_half_the_swing():
 
 
 def test_refined_offsets_lie_inside_the_bracket():
-    offsets = run.refined_offsets(1e-9, 2e-9)
-    assert len(offsets) == latch.REFINE_OFFSETS
+    offsets = run.refined_offsets(1e-9, 2e-9, 3)
+    assert len(offsets) == 3
     assert min(offsets) > 1e-9 and max(offsets) < 2e-9
+
+
+def test_window_moves_past_the_end_that_missed():
+    # every offset passed: the window moves below the lowest; the last one failed: above the highest
+    below = run.moved_offsets([1e-9, 2e-9, 3e-9], [True, True, True], 1.8e-9, 3, "case")
+    assert below == pytest.approx([-0.8e-9, -0.2e-9, 0.4e-9])
+    above = run.moved_offsets([1e-9, 2e-9, 3e-9], [False, True, False], 1.8e-9, 3, "case")
+    assert above == pytest.approx([3.6e-9, 4.2e-9, 4.8e-9])
+    with pytest.raises(MeasureError, match="case: the offsets bracket a boundary"):
+        run.moved_offsets([1e-9, 2e-9, 3e-9], [False, True, True], 1.8e-9, 3, "case")
+
+
+def _judged(job, kind, point, passes, round_number=0):
+    """A round of a search in which each offset passes or fails as given."""
+    offsets = job.offsets[kind][point]
+    name = f"{kind}.{round_number}"
+    runs = [latch.Run(f"{name}.{number}", {}, {}, 1e-9, {"point": point, "offset": offset, "pass": passed})
+            for number, (offset, passed) in enumerate(zip(offsets, passes))]
+    job.runs = {name: runs}
+    job.results = {f"{job.prefix}.{name}": type("Result", (), {"waves": {r.name: r.facts["pass"] for r in runs},
+                                                               "deck": Deck(name, "")})()}
+
+
+def test_search_that_never_brackets_fails_after_its_moves(monkeypatch):
+    job = run.Job(n_cell(), TYPICAL)
+    point = next(iter(job.offsets["setup"]))
+    job.offsets = {"setup": {point: job.offsets["setup"][point]}, "hold": {}}
+    monkeypatch.setattr(latch, "stored", lambda cell, run_, wave, kind: wave)
+    for number in range(latch.EXTENSIONS):
+        _judged(job, "setup", point, [True] * len(job.offsets["setup"][point]))
+        job.judge_round(0)
+        assert job.moves["setup"][point] == number + 1 and job.rounds == 2
+    _judged(job, "setup", point, [True] * len(job.offsets["setup"][point]))
+    with pytest.raises(MeasureError, match=f"passes from .* after {latch.EXTENSIONS} moves of the window"):
+        job.judge_round(0)
+
+
+def test_search_ends_after_its_rounds_of_bisection(monkeypatch):
+    job = run.Job(n_cell(), TYPICAL)
+    point = next(iter(job.offsets["setup"]))
+    job.offsets = {"setup": {point: job.offsets["setup"][point]}, "hold": {}}
+    monkeypatch.setattr(latch, "stored", lambda cell, run_, wave, kind: wave)
+    boundary = sum(latch.search_range(job.cell, "setup", point)) / 2 + 1e-12
+    for number in range(latch.N_WINDOW_SEARCH["rounds"]):
+        _judged(job, "setup", point, [offset >= boundary for offset in job.offsets["setup"][point]], number)
+        job.judge_round(number)
+    assert job.offsets["setup"][point] == [] and job.rounds == latch.N_WINDOW_SEARCH["rounds"]
+    failing, passing = measure.boundary(*zip(*job.brackets["setup"][point]))
+    assert failing < boundary <= passing and passing - failing < 60e-12
 
 
 def test_leakage_state_that_flips_fails():
@@ -136,11 +185,13 @@ def test_leakage_state_that_flips_fails():
         latch.leakage(cell, [states[1], states[1]], printed, "leakage")
 
 
-def test_data_arc_loads_one_output_at_a_time():
+def test_data_arc_loads_both_outputs_alike():
     cell = p_cell()
     runs = latch.data_arc_runs(cell, TYPICAL, "case")
-    assert len(runs) == len(latch.DATA_SLEWS) * len(latch.LOADS) * 2 * 2
-    assert all(len(item.loads) == 1 and item.facts["output"] in item.loads for item in runs)
+    assert len(runs) == len(latch.DATA_SLEWS) * len(latch.LOADS) * 2
+    assert all(set(item.loads) == {"Y", "YN"} and len(set(item.loads.values())) == 1 for item in runs)
+    assert runs[0].facts["outputs"] == {"Y": True, "YN": False}
+    assert runs[1].facts["outputs"] == {"Y": False, "YN": True}
 
 
 # Gates of several input pairs
@@ -151,12 +202,13 @@ def test_deciding_side_states_of_and_or():
     states = {pin: [latch.label(side) for side in latch.deciding_states(cell, pin)] for pin in cell.pairs}
     assert states == {"A": ["!B&C"], "B": ["!A&!C", "!A&C", "A&!C"], "C": ["A&!B"]}
     assert [latch.sense(cell, pin) for pin in cell.pairs] == ["positive_unate"] * 3
-    assert len(latch.data_arc_runs(cell, TYPICAL, "case")) == 5 * len(latch.DATA_SLEWS) * len(latch.LOADS) * 2 * 2
+    assert len(latch.data_arc_runs(cell, TYPICAL, "case")) == 5 * len(latch.DATA_SLEWS) * len(latch.LOADS) * 2
 
 
 def test_exclusive_or_is_non_unate(monkeypatch):
     monkeypatch.setitem(latch.LATCHES, "tsel_pao21", {"inputs": {"A": "AN", "B": "BN"},
-                                                      "function": lambda v: v["A"] != v["B"], "text": "A ^ B"})
+                                                      "function": lambda v: v["A"] != v["B"], "text": "A ^ B",
+                                                      "search": latch.WINDOW_SEARCH})
     cell = latch._shape("tsel_pao21", SETTINGS.cells["tsel_pao21"].ports)
     assert [latch.label(side) for side in latch.deciding_states(cell, "A")] == ["!B", "B"]
     assert latch.sense(cell, "A") == "non_unate"
@@ -176,17 +228,19 @@ def test_slowest_side_state_of_each_entry_in_both_orders():
 
 @pytest.mark.parametrize("entry, message", [
     (None, "tsel_pao21: no entry in latch.LATCHES"),
-    ({"inputs": {"A": "AN"}, "text": "A"}, "entry has no function"),
-    ({"inputs": {"A": "AN", "D": "DN"}, "function": lambda v: v["A"], "text": "A"}, "D, DN not among the ports"),
-    ({"inputs": {"A": "AN", "B": "BN", "C": "CN"}, "function": lambda v: v["A"] and v["D"], "text": "A"},
+    ({"inputs": {"A": "AN"}, "text": "A", "search": latch.WINDOW_SEARCH}, "entry has no function"),
+    ({"inputs": {"A": "AN"}, "function": lambda v: v["A"], "text": "A"}, "entry has no search"),
+    ({"inputs": {"A": "AN", "D": "DN"}, "function": lambda v: v["A"], "text": "A", "search": latch.WINDOW_SEARCH}, "D, DN not among the ports"),
+    ({"inputs": {"A": "AN", "B": "BN", "C": "CN"}, "function": lambda v: v["A"] and v["D"], "text": "A", "search": latch.WINDOW_SEARCH},
      "at A&!B&!C: the function fails .*KeyError"),
-    ({"inputs": {"A": "AN", "B": "BN", "C": "CN"}, "function": lambda v: None, "text": "A"},
+    ({"inputs": {"A": "AN", "B": "BN", "C": "CN"}, "function": lambda v: None, "text": "A", "search": latch.WINDOW_SEARCH},
      "gives None, not a logic level"),
     ({"inputs": {"A": "AN", "B": "BN", "C": "CN"}, "function": lambda v: (v["A"] and v["C"]) or v["B"],
-      "text": "(A & B) | C"}, "at !A&!B&C: '\\(A & B\\) \\| C' gives 1 and the function 0"),
+      "text": "(A & B) | C", "search": latch.WINDOW_SEARCH}, "at !A&!B&C: '\\(A & B\\) \\| C' gives 1 and the function 0"),
     ({"inputs": {"A": "AN", "B": "BN", "C": "CN"}, "function": lambda v: (v["A"] and v["C"]) or v["B"],
-      "text": "(A & C | B"}, "unbalanced parentheses"),
-    ({"inputs": {"A": "AN", "B": "BN", "C": "CN"}, "function": lambda v: v["A"] or v["B"], "text": "A | B"},
+      "text": "(A & C | B", "search": latch.WINDOW_SEARCH}, "unbalanced parentheses"),
+    ({"inputs": {"A": "AN", "B": "BN", "C": "CN"}, "function": lambda v: v["A"] or v["B"], "text": "A | B",
+      "search": latch.WINDOW_SEARCH},
      "the function never depends on C"),
 ])
 def test_garbled_or_missing_function_fails(monkeypatch, entry, message):
@@ -200,23 +254,55 @@ def test_garbled_or_missing_function_fails(monkeypatch, entry, message):
 
 def test_screened_input_searches_the_rest_in_its_greatest_state():
     job = run.Job(pao21_cell(), TYPICAL)
-    assert job.screened == ["B"] and job.rounds == 2 * latch.WINDOW_SEARCH["rounds"]
+    assert job.screened == ["B"] and job.constraint_screened == ["A", "B", "C"] and job.rounds == 1
     screened = [point for point in job.offsets["hold"] if point[3] == "B"]
-    assert {point[:2] for point in screened} == {latch.SCREEN_CONSTRAINT} and len(screened) == 3 * 2
+    # three side states at two input low levels, for either edge
+    assert {(point[0], point[1], point[5]) for point in screened} == {latch.SCREEN_CONSTRAINT}
+    assert len(screened) == 3 * 2 * 2
     for point in screened:
-        passing = -1.0e-9 if dict(point[4]) == {"A": False, "C": True} else -1.2e-9
+        greatest = dict(point[4]) == {"A": False, "C": True} and point[6] == 1
+        passing = -1.0e-9 if greatest else -1.2e-9
         job.brackets["hold"][point] = [(passing - 0.1e-9, False), (passing, True)]
     points = job.greatest_points("hold")
-    # the rest of a gate's grid is the middle PHI slew with the slow data edge, for either edge
-    assert len(points) == 2 * 1 and all(dict(point[4]) == {"A": False, "C": True} for point in points)
+    # the rest of a gate's grid: the middle PHI slew with both data edges and three loads, less the screen point
+    assert len(points) == 2 * 5
+    assert all(dict(point[4]) == {"A": False, "C": True} and point[6] == 1 for point in points)
+
+
+def test_greatest_constraint_state_in_both_orders():
+    job = run.Job(p_cell(), TYPICAL)
+    screen = [point for point in job.offsets["setup"] if point[2]]
+    assert sorted(point[6] for point in screen) == [0, 1]
+    for greater in (0, 1):
+        for point in screen:
+            passing = 1.5e-9 if point[6] == greater else 1.2e-9
+            job.brackets["setup"][point] = [(passing - 0.1e-9, False), (passing, True)]
+        assert {point[6] for point in job.greatest_points("setup")} == {greater}
+
+
+def test_p_gate_constraints_take_both_low_levels():
+    cell = p_cell()
+    assert cell.levels == [pytest.approx((0.15, 1.2)), (0.0, pytest.approx(1.2))]
+    assert [latch.state_label(cell, {}, level) for level in (0, 1)] == ["low 0.15 V", "low 0 V"]
+    # N gates take 0 V low from P gates and static cells alike
+    assert n_cell().levels == [pytest.approx((0.0, 1.05))]
+    point = (1, 0, True, "A", (), 2, 1)
+    run_, = latch.constraint_runs(cell, TYPICAL, "case", "setup", {point: [1e-9]})
+    assert run_.name == "case.setup.1.0.2.rise.low1.0"
+    assert run_.loads == {"Y": pytest.approx(30e-15), "YN": pytest.approx(30e-15)}
+    assert min(level for _, level in run_.sources["A"]) == 0.0
 
 
 def test_window_of_a_gate_search():
     cell = pao21_cell()
-    low, high = latch.search_range(cell, "setup", (0, 0))
+    low, high = latch.search_range(cell, "setup", (0, 0, True, "A", (), 0, 0))
     assert (low, high) == pytest.approx((0.313e-9, 2.113e-9), abs=1e-12)
-    assert latch.search_range(cell, "hold", (0, 0)) == pytest.approx((-high, -low))
-    assert latch.search_range(p_cell(), "setup", (0, 0)) == latch.SETUP_RANGE
+    assert latch.search_range(cell, "hold", (0, 0, True, "A", (), 0, 0)) == pytest.approx((-high, -low))
+    # setup grows with the load on the outputs by 55 ps/fF past the first load, and hold falls by 20 ps/fF
+    loaded = latch.search_range(cell, "setup", (0, 0, True, "A", (), 2, 0))
+    assert loaded[0] - low == pytest.approx(27 * 55e-12)
+    loaded = latch.search_range(cell, "hold", (0, 0, True, "A", (), 2, 0))
+    assert loaded[1] + low == pytest.approx(-27 * 20e-12)
 
 
 def test_gate_decks_hold_every_pair():
@@ -228,7 +314,8 @@ def test_gate_decks_hold_every_pair():
     deck = latch.transient_deck(cell, TYPICAL, "case", runs[:1])
     assert "xdut vdd vss phi pref a an b bn c cn y yn tsel_pao21" in deck.text
     assert all(f"alter @v{pin}[pwl]" in deck.text for pin in ("a", "an", "b", "bn", "c", "cn"))
-    assert runs[0].name == "case.enable.0.0.rise.Y.A1B1C1.A0B0C1"
+    assert runs[0].name == "case.enable.0.0.rise.A1B1C1.A0B0C1"
+    assert runs[0].loads == {"Y": pytest.approx(3e-15), "YN": pytest.approx(3e-15)}
     assert runs[0].facts["state"] == "A&B&C after !A&!B&C"
 
 
@@ -237,13 +324,12 @@ def test_enable_runs_of_chosen_priors():
     state = {"A": True, "B": True, "C": True}
     runs = latch.enable_arc_runs(cell, TYPICAL, "case", {True: [state], False: []}, [(0, 0)],
                                  {"A&B&C": [{"A": True, "B": False, "C": False}]})
-    assert [run.facts["prior"] for run in runs] == ["A&!B&!C", "A&!B&!C"]
+    assert [run.facts["prior"] for run in runs] == ["A&!B&!C"]
 
 
 def test_single_pair_enable_runs_keep_one_prior():
     runs = latch.enable_arc_runs(p_cell(), TYPICAL, "case", grid=[(0, 0)])
-    assert [run.name for run in runs] == ["case.enable.0.0.rise.Y", "case.enable.0.0.rise.YN",
-                                          "case.enable.0.0.fall.Y", "case.enable.0.0.fall.YN"]
+    assert [run.name for run in runs] == ["case.enable.0.0.rise", "case.enable.0.0.fall"]
 
 
 def test_prior_of_a_constant_gate_fails():
@@ -357,5 +443,6 @@ def test_group_name_drops_the_corner_and_the_numbers():
 
 def test_gate_constraints_at_the_middle_phi_slew_only():
     # the buffers keep the whole grid
-    assert latch.constraint_grid(pao21_cell()) == [(1, 0), (1, 1)]
-    assert len(latch.constraint_grid()) == len(latch.CLOCK_SLEWS) * len(latch.CONSTRAINT_DATA_SLEWS)
+    assert latch.constraint_grid(pao21_cell()) == [(1, data, load) for data in (0, 1) for load in (0, 1, 2)]
+    assert len(latch.constraint_grid()) == (len(latch.CLOCK_SLEWS) * len(latch.CONSTRAINT_DATA_SLEWS)
+                                            * len(latch.LOADS))

@@ -188,3 +188,22 @@ def test_every_cell_of_the_library_has_a_kit_entry():
 def test_committed_sheets_cover_the_library():
     library = tomllib.loads((ROOT / "signoff" / "ecotone.toml").read_text())["library"]["cells"]
     assert sorted(path.stem for path in (ROOT / "doc" / "datasheets").glob("*.rst")) == sorted(library)
+
+
+def _constraint_group(values):
+    text = ('library (case) { cell (gate) { pin (A) { timing () { rise_constraint (loaded_constraint_1x2x3) {'
+            ' index_1 ("1.5"); index_2 ("0.05, 0.5"); index_3 ("0.003, 0.01, 0.03");'
+            f' values ({values}); }} }} }} }} }}')
+    tree = sheets.lib.parse(text)
+    cell, = sheets.lib.groups(tree, "cell")
+    pin, = sheets.lib.groups(cell, "pin")
+    timing, = sheets.lib.groups(pin, "timing")
+    return timing
+
+
+def test_load_indexed_constraint_shows_its_greatest_load():
+    timing = _constraint_group('"1.0, 1.2, 2.0", "1.3, 1.1, 1.2"')
+    assert sheets.middle(timing, "rise_constraint", "case", first_column=True) == (2.0, 1.5, 0.05)
+    assert sheets.table_of(timing, "rise_constraint", "case")[2] == [[2.0, 1.3]]
+    with pytest.raises(sheets.DatasheetError, match="case: rise_constraint values do not fit the index"):
+        sheets.table_of(_constraint_group('"1.0, 1.2", "1.3, 1.1, 1.2"'), "rise_constraint", "case")

@@ -31,8 +31,10 @@ def _figures(index):
 
 
 def _constraints(cell):
-    table = {(i, j, rising): 2e-10 if rising else 1e-10 for i in range(len(latch.CLOCK_SLEWS))
-             for j in range(len(latch.CONSTRAINT_DATA_SLEWS)) for rising in (True, False)}
+    """Made-up constraints that grow by 10 ps a load step."""
+    table = {(i, j, k, rising): (2e-10 if rising else 1e-10) + 1e-11 * k for i in range(len(latch.CLOCK_SLEWS))
+             for j in range(len(latch.CONSTRAINT_DATA_SLEWS)) for k in range(len(latch.LOADS))
+             for rising in (True, False)}
     return {kind: {pin: {key: value * (1 if kind == "setup" else -1) for key, value in table.items()}
                    for pin in cell.pairs} for kind in ("setup", "hold")}
 
@@ -89,7 +91,24 @@ def test_senses_and_edges():
     # AN's rise is A's fall: the setup of a rising A is twice that of a falling one
     setup, = [group for group in lib.groups(pins["AN"], "timing") if group["attrs"]["timing_type"] == "setup_rising"]
     rise, = [table for table in setup["groups"] if table["type"] == "rise_constraint"]
-    assert lib.floats(rise["attrs"]["values"][0][0])[0] == pytest.approx(0.1)
+    assert lib.floats(rise["attrs"]["values"][0][0]) == pytest.approx([0.1, 0.11, 0.12])
+    # indexed on the load of Y, which YN carries alike
+    assert setup["attrs"]["related_output_pin"] == "Y"
+    assert lib.floats(rise["attrs"]["index_3"][0][0]) == latch.LOADS
+    assert len(rise["attrs"]["values"][0]) == len(latch.CLOCK_SLEWS) * len(latch.CONSTRAINT_DATA_SLEWS)
+
+
+def test_three_index_table_rows():
+    table = lib.Table("loaded_constraint", [1, 2], [0.1, 0.5], [[[1, 2, 3], [4, 5, 6]], [[7, 8, 9], [10, 11, 12]]],
+                      [0.003, 0.01, 0.03])
+    assert table.template() == "loaded_constraint_2x2x3"
+    assert table.rows() == [[1, 2, 3], [4, 5, 6], [7, 8, 9], [10, 11, 12]]
+    short = lib.Table("loaded_constraint", [1, 2], [0.1, 0.5], [[[1, 2, 3], [4, 5]], [[7, 8, 9], [10, 11, 12]]],
+                      [0.003, 0.01, 0.03])
+    with pytest.raises(lib.LibertyError, match="values do not fit the index"):
+        short.rows()
+    with pytest.raises(lib.LibertyError, match="a loaded_constraint table takes 3 indices"):
+        lib.Table("loaded_constraint", [1, 2], [0.1, 0.5], [[1, 2], [3, 4]]).template()
 
 
 def test_groups_of_a_three_input_gate():
@@ -119,7 +138,8 @@ def test_verilog_of_a_three_input_gate(tmp_path):
     assert "(negedge PHI => (Y +: ((A & C) | B))) = (0.211, 0.21);" in model
     assert "(negedge PHI => (YN -: ((A & C) | B)))" in model
     assert "(BN => Y) = (0.211, 0.21);" in model
-    assert all(f"$setuphold(posedge PHI, {pin}, 0.2, -0.1);" in model for pin in ("A", "AN", "B", "BN", "C", "CN"))
+    # the greatest over the loads: setup grows with them, hold falls
+    assert all(f"$setuphold(posedge PHI, {pin}, 0.22, -0.1);" in model for pin in ("A", "AN", "B", "BN", "C", "CN"))
 
 
 def test_verilog_of_a_foreign_data_in_fails():

@@ -21,39 +21,37 @@ SETTLE = 1e-9
 WINDOW = 6e-9
 JUDGE_AFTER = 3.5e-9
 
-# Screened side states and vectors are run at the middle slew and load, or the middle clock slew and the
-# sharp data edge, before the rest of the table
+# Screened side states and vectors are run at the middle slew and load before the rest of the table. Screened
+# constraint states are run at the middle clock slew, the sharp data edge and the middle load.
 SCREEN_ARC = (1, 1)
-SCREEN_CONSTRAINT = (1, 0)
+SCREEN_CONSTRAINT = (1, 0, 1)
 
 # A stored output may move by up to half its swing while the data leaves after the closing edge
 STAND = 0.5
 
-# Constraint search: offsets of the data edge from the clock's 50% point, by count. PHI's slow ramp keeps
-# setup above 0.5 ns and hold below -0.5 ns. Two rounds bracket each point within 52 ps, under a tenth of
-# the smallest constraint, because the arcs check tests at the value and 30% short of it.
-SETUP_RANGE = (-0.5e-9, 2.0e-9)
-HOLD_RANGE = (-2.0e-9, 0.5e-9)
-FIRST_OFFSETS = 9
-REFINE_OFFSETS = 5
-ROUNDS = 2
-
-# A gate with several input pairs searches a window around each point's estimate instead, by bisection down to
-# 56 ps. The closing edge cuts the function block off early in PHI's ramp, so setup follows a share of each ramp
-# (tsel_pbuf: 0.30 ns + 0.41 of the clock ramp + 0.35 of the data ramp) and hold its negative. tsel_pao21's inputs
-# lie up to 0.6 ns below that (B, whose setup grows less with the clock ramp) and past 0.7 ns above it (A and C,
-# through two series devices), so the window spans 1.8 ns.
+# Constraint search: a window around each point's estimate, bisected down to 56 ps. The closing edge cuts the
+# function block off early in PHI's ramp, so setup follows a share of each ramp and grows with the load on the
+# outputs (tsel_pbuf: 0.30 ns + 0.41 of the clock ramp + 0.35 of the data ramp + 50 ps/fF past 3 fF). Hold lies
+# near the negative of that estimate without its load term, and falls by about 20 ps/fF. tsel_pao21's inputs lie
+# up to 0.6 ns below the estimate (B, whose setup grows less with the clock ramp) and past 0.7 ns above it (A and
+# C, through two series devices), so the window spans 1.8 ns. A window that misses the boundary moves by its
+# span, at most EXTENSIONS times. Loads are in pF.
 WINDOW_SEARCH = {"below": 0.7e-9, "above": 1.1e-9, "first": 3, "refine": 1, "rounds": 5, "base": 0.3e-9,
-                 "clock": 0.41, "data": 0.35}
-# N gates close on PHI's falling ramp sooner: tsel_nbuf's setup is 0.35 ns + 0.25 of the clock ramp, and the
-# same window is placed around that
-N_WINDOW_SEARCH = {**WINDOW_SEARCH, "base": 0.35e-9, "clock": 0.25}
+                 "clock": 0.41, "data": 0.35, "load": 55e-9, "hold_load": 20e-9}
+# N gates close on PHI's falling ramp sooner: tsel_nbuf's setup is 0.35 ns + 0.25 of the clock ramp + 33 ps/fF
+N_WINDOW_SEARCH = {**WINDOW_SEARCH, "base": 0.35e-9, "clock": 0.25, "load": 33e-9, "hold_load": 17e-9}
+EXTENSIONS = 3
+
+# Static cells drive a TSEL gate's inputs between 0 V and VDD. A P gate's inputs from an N gate stand at vnref
+# when low, so its constraints take the worse of the two low levels.
+STATIC_LOW = 0.0
 
 
 # Gate functions: true input to complement, the output Y as a function of the true inputs, and its Liberty text
 LATCHES = {
-    "tsel_pbuf": {"inputs": {"A": "AN"}, "function": lambda v: v["A"], "text": "A & !AN"},
-    "tsel_nbuf": {"inputs": {"A": "AN"}, "function": lambda v: v["A"], "text": "A & !AN"},
+    "tsel_pbuf": {"inputs": {"A": "AN"}, "function": lambda v: v["A"], "text": "A & !AN", "search": WINDOW_SEARCH},
+    "tsel_nbuf": {"inputs": {"A": "AN"}, "function": lambda v: v["A"], "text": "A & !AN",
+                  "search": N_WINDOW_SEARCH},
     "tsel_pao21": {"inputs": {"A": "AN", "B": "BN", "C": "CN"},
                    "function": lambda v: (v["A"] and v["C"]) or v["B"], "text": "(A & C) | B",
                    "search": WINDOW_SEARCH, "screen": True},
@@ -80,8 +78,9 @@ class LatchCell:
     text: str = "A & !AN"
     outputs: tuple = ("Y", "YN")
     netlist: str = None
-    search: dict = None
+    search: dict = field(default_factory=lambda: WINDOW_SEARCH)
     screen: bool = False
+    constraint_levels: tuple = ()
 
     @property
     def enable(self):
@@ -106,6 +105,11 @@ class LatchCell:
 
     def value(self, state):
         return bool(self.function(state))
+
+    @property
+    def levels(self):
+        """(low, high) input drives at which setup and hold are taken: the gate's own, then any others."""
+        return [self.input_levels, *self.constraint_levels]
 
 
 def vectors(cell, fixed=None):
@@ -160,7 +164,7 @@ def _shape(name, ports):
     entry = LATCHES.get(name)
     if entry is None:
         raise ConfigError(f"{name}: no entry in latch.LATCHES with its inputs and function")
-    missing = [key for key in ("inputs", "function", "text") if key not in entry]
+    missing = [key for key in ("inputs", "function", "text", "search") if key not in entry]
     if missing:
         raise ConfigError(f"{name}: its latch.LATCHES entry has no {', '.join(missing)}")
     pairs = entry["inputs"]
@@ -210,10 +214,12 @@ def tsel_cell(name, settings, corner, area, netlist):
     output_pins = ("PREF", "VSS") if p_gate else ("VDD", "NREF")
     bias = {"VDD": corner.vdd, "VSS": 0.0, reference: voltage}
     first = next(iter(shape.pairs))
-    return LatchCell(name, ports, not p_gate, pg_pins, bias, rails, output_pins, settings.level(name, first, corner),
+    low, high = settings.level(name, first, corner)
+    others = ((STATIC_LOW, high),) if low != STATIC_LOW else ()
+    return LatchCell(name, ports, not p_gate, pg_pins, bias, rails, output_pins, (low, high),
                      settings.level(name, "Y", corner), area, pairs=shape.pairs, function=shape.function,
-                     text=shape.text, netlist=netlist, search=LATCHES[name].get("search"),
-                     screen=LATCHES[name].get("screen", False))
+                     text=shape.text, netlist=netlist, search=LATCHES[name]["search"],
+                     screen=LATCHES[name].get("screen", False), constraint_levels=others)
 
 
 # Deck writing
@@ -282,9 +288,10 @@ def _levels(cell, corner):
     return low, high, transparent, closed
 
 
-def _inputs(cell, corner, state, events=()):
-    """Every input pair from the vector `state`, with (50% time, full ramp, pin) events that each toggle a pin."""
-    low, high, _, _ = _levels(cell, corner)
+def _inputs(cell, corner, state, events=(), levels=None):
+    """Every input pair from the vector `state`, with (50% time, full ramp, pin) events that each toggle a pin,
+    driven between the cell's input levels or the (low, high) that `levels` gives."""
+    low, high = levels or cell.input_levels
     sources = {}
     for pin, complement in cell.pairs.items():
         value = state[pin]
@@ -316,7 +323,7 @@ def full_grid(slews):
 
 
 def data_arc_runs(cell, corner, prefix, arcs=None, grid=None):
-    """Each output loaded alone, the other one left open."""
+    """Both outputs loaded alike, as the next gate's input pair loads them; one run gives the edge of each."""
     _, _, transparent, _ = _levels(cell, corner)
     grid = grid or full_grid(DATA_SLEWS)
     runs = []
@@ -328,18 +335,20 @@ def data_arc_runs(cell, corner, prefix, arcs=None, grid=None):
                 if (slew_index, load_index) not in grid:
                     continue
                 for rising in (True, False):
-                    for output in cell.outputs:
-                        sources = {cell.clock: [(0.0, transparent)]}
-                        sources.update(_inputs(cell, corner, {**side, pin: not rising},
-                                               [(SETTLE + ramp / 2, ramp, pin)]))
-                        output_rising = cell.value({**side, pin: rising}) == (output == cell.outputs[0])
-                        name = (f"{prefix}.data.{slew_index}.{load_index}.{'rise' if rising else 'fall'}.{output}"
-                                f"{suffix}")
-                        runs.append(Run(name, sources, {output: load * 1e-12}, SETTLE + ramp + WINDOW,
-                                        {"slew": slew_index, "load": load_index, "rising": rising, "start": SETTLE,
-                                         "output": output, "output_rising": output_rising, "pin": pin,
-                                         "state": label(side)}))
+                    sources = {cell.clock: [(0.0, transparent)]}
+                    sources.update(_inputs(cell, corner, {**side, pin: not rising}, [(SETTLE + ramp / 2, ramp, pin)]))
+                    true_rising = cell.value({**side, pin: rising})
+                    name = f"{prefix}.data.{slew_index}.{load_index}.{'rise' if rising else 'fall'}{suffix}"
+                    runs.append(Run(name, sources, {output: load * 1e-12 for output in cell.outputs},
+                                    SETTLE + ramp + WINDOW,
+                                    {"slew": slew_index, "load": load_index, "rising": rising, "start": SETTLE,
+                                     "outputs": output_edges(cell, true_rising), "pin": pin, "state": label(side)}))
     return runs
+
+
+def output_edges(cell, true_rising):
+    """{output: rising} of an event in which Y rises or falls."""
+    return {cell.outputs[0]: true_rising, cell.outputs[1]: not true_rising}
 
 
 def prior_vectors(cell, state):
@@ -357,9 +366,9 @@ def enable_states(cell):
 
 def enable_arc_runs(cell, corner, prefix, states=None, grid=None, priors=None):
     """The gate closes on a vector of the other level, takes the next one while closed, and opens. `states` lists
-    the vectors of each output level; each is reached from every vector of the other level, or from those that
+    the vectors of each level of Y; each is reached from every vector of the other level, or from those that
     `priors` lists by the vector's label. Which input changes decides the delay (in tsel_nxor2, B is slower than
-    A), so the slowest of them sets the table."""
+    A), so the slowest of them sets the table. Both outputs are loaded alike."""
     _, _, transparent, closed = _levels(cell, corner)
     close_at, change_at, open_at = SETTLE, SETTLE + 2e-9, SETTLE + 4e-9
     states = states or enable_states(cell)
@@ -371,69 +380,88 @@ def enable_arc_runs(cell, corner, prefix, states=None, grid=None, priors=None):
             if (slew_index, load_index) not in grid:
                 continue
             for rising in (True, False):
-                for output in cell.outputs:
-                    for state in states[rising]:
-                        every = prior_vectors(cell, state)
-                        chosen = priors[label(state)] if priors else every
-                        for prior in chosen:
-                            clock = [(0.0, transparent), *_edge(close_at, FAST, transparent, closed),
-                                     *_edge(open_at, ramp, closed, transparent)]
-                            sources = {cell.clock: clock}
-                            changes = [(change_at, FAST, pin) for pin in cell.pairs if prior[pin] != state[pin]]
-                            sources.update(_inputs(cell, corner, prior, changes))
-                            suffix = _suffix(cell, tag(state)) + ("" if len(every) == 1 else f".{tag(prior)}")
-                            name = (f"{prefix}.enable.{slew_index}.{load_index}.{'rise' if rising else 'fall'}."
-                                    f"{output}{suffix}")
-                            state_name = label(state) + ("" if len(every) == 1 else f" after {label(prior)}")
-                            runs.append(Run(name, sources, {output: load * 1e-12}, open_at + ramp + WINDOW,
-                                            {"slew": slew_index, "load": load_index, "rising": rising,
-                                             "start": open_at, "output": output,
-                                             "output_rising": rising == (output == cell.outputs[0]),
-                                             "state": state_name, "vector": label(state), "prior": label(prior)}))
+                for state in states[rising]:
+                    every = prior_vectors(cell, state)
+                    chosen = priors[label(state)] if priors else every
+                    for prior in chosen:
+                        clock = [(0.0, transparent), *_edge(close_at, FAST, transparent, closed),
+                                 *_edge(open_at, ramp, closed, transparent)]
+                        sources = {cell.clock: clock}
+                        changes = [(change_at, FAST, pin) for pin in cell.pairs if prior[pin] != state[pin]]
+                        sources.update(_inputs(cell, corner, prior, changes))
+                        suffix = _suffix(cell, tag(state)) + ("" if len(every) == 1 else f".{tag(prior)}")
+                        name = f"{prefix}.enable.{slew_index}.{load_index}.{'rise' if rising else 'fall'}{suffix}"
+                        state_name = label(state) + ("" if len(every) == 1 else f" after {label(prior)}")
+                        runs.append(Run(name, sources, {output: load * 1e-12 for output in cell.outputs},
+                                        open_at + ramp + WINDOW,
+                                        {"slew": slew_index, "load": load_index, "rising": rising,
+                                         "start": open_at, "outputs": output_edges(cell, rising),
+                                         "state": state_name, "vector": label(state), "prior": label(prior)}))
     return runs
 
 
 def constraint_grid(cell=None):
-    """(clock slew, data slew) of each constraint point. A gate with several input pairs takes its setup and hold
-    at the middle PHI slew only, the 1.5 ns of the block's 100 MHz power clock, to keep within its run budget."""
+    """(clock slew, data slew, load) of each constraint point. A gate with several input pairs takes its setup and
+    hold at the middle PHI slew only, the 1.5 ns of the block's 100 MHz power clock, to keep within its run
+    budget."""
     clocks = [SCREEN_CONSTRAINT[0]] if cell is not None and cell.screen else range(len(CLOCK_SLEWS))
-    return [(clock, data) for clock in clocks for data in range(len(CONSTRAINT_DATA_SLEWS))]
+    return [(clock, data, load) for clock in clocks for data in range(len(CONSTRAINT_DATA_SLEWS))
+            for load in range(len(LOADS))]
+
+
+def constraint_states(cell, pin):
+    """(side state, level index) of every search of a true input: each side state where it decides the output, at
+    each input drive in `cell.levels`."""
+    return [(side, level) for side in deciding_states(cell, pin) for level in range(len(cell.levels))]
+
+
+def state_label(cell, side, level):
+    """A constraint state as text: the side state, and the input low level where the cell takes several."""
+    text = label(side)
+    if len(cell.levels) > 1:
+        text = f"{text} low {cell.levels[level][0]:.4g} V".strip()
+    return text
 
 
 def search_range(cell, kind, point):
-    """The offsets that a constraint search spans at a point (clock slew, data slew, ...)."""
-    if not cell.search:
-        return SETUP_RANGE if kind == "setup" else HOLD_RANGE
+    """The offsets that a constraint search spans at a point (clock slew, data slew, rising, pin, side, load, ...)."""
     clock_ramp = CLOCK_SLEWS[point[0]] * 1e-9 * RAMP
     data_ramp = CONSTRAINT_DATA_SLEWS[point[1]] * 1e-9 * RAMP
-    estimate = cell.search["base"] + cell.search["clock"] * clock_ramp + cell.search["data"] * data_ramp
+    search = cell.search
+    estimate = search["base"] + search["clock"] * clock_ramp + search["data"] * data_ramp
+    extra = LOADS[point[5]] - LOADS[0]
     if kind == "hold":
-        return -estimate - cell.search["above"], -estimate + cell.search["below"]
-    return estimate - cell.search["below"], estimate + cell.search["above"]
+        estimate += search["hold_load"] * extra
+        return -estimate - search["above"], -estimate + search["below"]
+    estimate += search["load"] * extra
+    return estimate - search["below"], estimate + search["above"]
 
 
 def constraint_runs(cell, corner, prefix, kind, offsets_by_point):
     """Setup: data reaches its new level `offset` before the closing edge's 50% point. Hold: the data,
-    stored before the edge, leaves `offset` after it. Points are (clock slew, data slew, rising, pin, side)."""
+    stored before the edge, leaves `offset` after it. Points are (clock slew, data slew, rising, pin, side, load,
+    level), and both outputs carry the point's load."""
     _, _, transparent, closed = _levels(cell, corner)
     runs = []
     for point, offsets in offsets_by_point.items():
-        clock_index, data_index, rising, pin, side = point
+        clock_index, data_index, rising, pin, side, load_index, level = point
         side = dict(side)
         clock_ramp = CLOCK_SLEWS[clock_index] * 1e-9 * RAMP
         data_ramp = CONSTRAINT_DATA_SLEWS[data_index] * 1e-9 * RAMP
-        spans = [*search_range(cell, "setup", point), *search_range(cell, "hold", point)]
+        spans = [*search_range(cell, "setup", point), *search_range(cell, "hold", point), *offsets]
         middle = SETTLE + max(abs(offset) for offset in spans) + 2 * data_ramp
         clock = [(0.0, transparent), *_edge(middle - clock_ramp / 2, clock_ramp, transparent, closed)]
         judge = middle + clock_ramp / 2 + JUDGE_AFTER
         want = cell.value({**side, pin: rising if kind == "setup" else not rising})
+        levels = "" if len(cell.levels) == 1 else f".low{level}"
         for number, offset in enumerate(offsets):
             sources = {cell.clock: clock}
             change = middle - offset if kind == "setup" else middle + offset
-            sources.update(_inputs(cell, corner, {**side, pin: not rising}, [(change, data_ramp, pin)]))
-            name = (f"{prefix}.{kind}.{clock_index}.{data_index}.{'rise' if rising else 'fall'}"
-                    f"{_suffix(cell, pin, tag(side))}.{number}")
-            loads = {output: LOADS[0] * 1e-12 for output in cell.outputs}
+            sources.update(_inputs(cell, corner, {**side, pin: not rising}, [(change, data_ramp, pin)],
+                                   cell.levels[level]))
+            name = (f"{prefix}.{kind}.{clock_index}.{data_index}.{load_index}.{'rise' if rising else 'fall'}"
+                    f"{_suffix(cell, pin, tag(side))}{levels}.{number}")
+            loads = {output: LOADS[load_index] * 1e-12 for output in cell.outputs}
             runs.append(Run(name, sources, loads, judge + 0.1e-9,
                             {"point": point, "offset": offset, "judge": judge, "want": want,
                              "change": change - data_ramp / 2}))
@@ -552,17 +580,20 @@ def _output_wave(wave, cell, output):
 
 
 def _arc(cell, run, wave, source, source_levels, source_rising):
-    """Delay, transition and energy of the output that a run loads, from one edge of source."""
+    """{output: (delay, transition, energy)} of both outputs from one edge of source. Both edges are one event,
+    so they carry the same energy."""
     time = wave["time"]
     start = run.facts["start"]
-    output = run.facts["output"]
-    output_rising = run.facts["output_rising"]
-    where = f"{run.name} {output}"
-    response = _output_wave(wave, cell, output)
-    return (measure.delay(time, wave[f"v({source.lower()})"], source_levels, source_rising,
-                          response, cell.output_rails, output_rising, start, where=where),
-            measure.transition(time, response, cell.output_rails, output_rising, start, where=where),
-            arc_energy(cell, run, wave, output_rising))
+    energy = arc_energy(cell, run, wave)
+    figures = {}
+    for output, output_rising in run.facts["outputs"].items():
+        where = f"{run.name} {output}"
+        response = _output_wave(wave, cell, output)
+        figures[output] = (measure.delay(time, wave[f"v({source.lower()})"], source_levels, source_rising,
+                                         response, cell.output_rails, output_rising, start, where=where),
+                           measure.transition(time, response, cell.output_rails, output_rising, start, where=where),
+                           energy)
+    return figures
 
 
 def data_arc(cell, corner, run, wave):
@@ -596,14 +627,12 @@ def supply_energy(cell, wave, start, end):
     return measure.integral(time, power, start, end) - measure.value_at(time, power, start) * (end - start)
 
 
-def arc_energy(cell, run, wave, output_rising):
-    """A switching event's energy, less the load's CV2 where the supplies charge it."""
+def arc_energy(cell, run, wave):
+    """A switching event's energy, less the CV2 of the load that the supplies charge, on the rising output."""
     start = run.facts["start"] - 0.1e-9
     energy = supply_energy(cell, wave, start, run.stop - 0.1e-9)
-    if output_rising:
-        swing = cell.output_rails[1] - cell.output_rails[0]
-        energy -= run.loads[run.facts["output"]] * swing ** 2
-    return energy
+    swing = cell.output_rails[1] - cell.output_rails[0]
+    return energy - sum(run.loads[output] * swing ** 2 for output, rising in run.facts["outputs"].items() if rising)
 
 
 def passive_energy(cell, run, wave):
@@ -681,11 +710,12 @@ FLIPPED = {"positive_unate": "negative_unate", "negative_unate": "positive_unate
 
 def liberty_cell(cell, data_figures, enable_figures, constraints, capacitances, leakages, passive):
     """data_figures are {true pin: {(slew, load, output rising, output): figures}}, constraints
-    {kind: {true pin: {(clock slew, data slew, data rising): seconds}}} and passive {pin: {slew: {rising: J}}}."""
+    {kind: {true pin: {(clock slew, data slew, load, data rising): seconds}}} and passive
+    {pin: {slew: {rising: J}}}. Constraints are indexed on the load of Y, which YN carries alike."""
     power_pin, ground_pin = cell.output_pins
     clock_power = lib.Power(_passive(CLOCK_SLEWS, passive[cell.clock], True))
     pins = [lib.Pin(cell.clock, "input", capacitances[cell.clock], clock=True, powers=[clock_power])]
-    clocks = sorted({clock for clock, _ in constraint_grid(cell)})
+    clocks = sorted({clock for clock, _, _ in constraint_grid(cell)})
     for data, complement in cell.pairs.items():
         for pin, same_sense in ((data, True), (complement, False)):
             timings = []
@@ -694,12 +724,13 @@ def liberty_cell(cell, data_figures, enable_figures, constraints, capacitances, 
                 for data_rising in (True, False):
                     constraint_rising = data_rising if same_sense else not data_rising
                     name = "rise_constraint" if constraint_rising else "fall_constraint"
-                    values = [[constraints[kind][data][(i, j, data_rising)] * 1e9
+                    values = [[[constraints[kind][data][(i, j, k, data_rising)] * 1e9 for k in range(len(LOADS))]
                                for j in range(len(CONSTRAINT_DATA_SLEWS))] for i in clocks]
-                    tables[name] = lib.Table("constraint", [CLOCK_SLEWS[i] for i in clocks], CONSTRAINT_DATA_SLEWS,
-                                             values)
+                    tables[name] = lib.Table("loaded_constraint", [CLOCK_SLEWS[i] for i in clocks],
+                                             CONSTRAINT_DATA_SLEWS, values, LOADS)
                 tables = {name: tables[name] for name in ("rise_constraint", "fall_constraint")}
-                timings.append(lib.Timing(cell.clock, f"{kind}_{cell.closing_edge}", tables))
+                timings.append(lib.Timing(cell.clock, f"{kind}_{cell.closing_edge}", tables,
+                                          related_output_pin=cell.outputs[0]))
             powers = [lib.Power(_passive(DATA_SLEWS, passive[data], same_sense))]
             pins.append(lib.Pin(pin, "input", capacitances[pin], timings=timings, powers=powers))
     for output, positive in zip(cell.outputs, (True, False)):

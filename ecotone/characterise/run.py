@@ -67,22 +67,30 @@ def netlist(name, folder=EXTRACTED, pattern=None):
 
 # Constraint search
 
-def first_offsets(kind, cell=None, point=None):
-    low, high = latch.search_range(cell, kind, point) if cell else (
-        latch.SETUP_RANGE if kind == "setup" else latch.HOLD_RANGE)
-    count = cell.search["first"] if cell and cell.search else latch.FIRST_OFFSETS
-    return list(np.linspace(low, high, count))
+def first_offsets(kind, cell, point):
+    low, high = latch.search_range(cell, kind, point)
+    return list(np.linspace(low, high, cell.search["first"]))
 
 
-def refined_offsets(failing, passing, count=None):
-    return list(np.linspace(failing, passing, (count or latch.REFINE_OFFSETS) + 2)[1:-1])
+def refined_offsets(failing, passing, count):
+    return list(np.linspace(failing, passing, count + 2)[1:-1])
 
 
-def _points(searches, grid=None):
-    """(clock slew, data slew, data rising, pin, side state) of each search."""
-    grid = grid or latch.constraint_grid()
-    return [(clock, data, rising, pin, tuple(side.items())) for pin, side in searches for clock, data in grid
-            for rising in (True, False)]
+def moved_offsets(offsets, passes, span, count, where):
+    """A window of `count` new offsets past the end of a search that found no boundary: below it where every
+    offset passed, above it where the last one failed."""
+    lowest, highest = min(offsets), max(offsets)
+    if all(passes):
+        return list(np.linspace(lowest - span, lowest, count + 1)[:-1])
+    if not passes[offsets.index(highest)]:
+        return list(np.linspace(highest, highest + span, count + 1)[1:])
+    raise MeasureError(f"{where}: the offsets bracket a boundary, so the window need not move")
+
+
+def _points(searches, grid):
+    """(clock slew, data slew, data rising, pin, side state, load, level) of each search."""
+    return [(clock, data, rising, pin, tuple(side.items()), load, level) for pin, side, level in searches
+            for clock, data, load in grid for rising in (True, False)]
 
 
 def measured(result, run, function, *arguments):
@@ -96,23 +104,27 @@ def measured(result, run, function, *arguments):
 class Job:
     """One gate at one corner: its decks, round by round, and what they measured. A gate with `screen` runs the
     side states of an input that has several, and the vectors of the enable arcs, at one grid point first, and
-    the rest of each table in the slowest (for constraints, the greatest) of them."""
+    the rest of each table in the slowest of them. Setup and hold do the same wherever an input has several
+    constraint states (side states and input levels), and the rest of the table takes the greatest."""
 
     def __init__(self, cell, corner):
         self.cell = cell
         self.corner = corner
         self.prefix = f"{corner.name}.{cell.name}"
-        self.search_rounds = cell.search["rounds"] if cell.search else latch.ROUNDS
-        self.refine = cell.search["refine"] if cell.search else latch.REFINE_OFFSETS
-        searches = latch.data_arcs(cell)
         self.screened = [pin for pin in cell.pairs if cell.screen and len(latch.deciding_states(cell, pin)) > 1]
-        self.rounds = self.search_rounds * (2 if self.screened else 1)
+        self.constraint_screened = [pin for pin in cell.pairs if len(latch.constraint_states(cell, pin)) > 1]
         self.brackets = {kind: {} for kind in ("setup", "hold")}
         self.offsets = {kind: {} for kind in ("setup", "hold")}
-        first = _points([(pin, side) for pin, side in searches if pin not in self.screened],
+        self.steps = {kind: {} for kind in ("setup", "hold")}
+        self.moves = {kind: {} for kind in ("setup", "hold")}
+        self.rest_started = {kind: not self.constraint_screened for kind in ("setup", "hold")}
+        searches = [(pin, side, level) for pin in cell.pairs for side, level in latch.constraint_states(cell, pin)]
+        first = _points([search for search in searches if search[0] not in self.constraint_screened],
                         latch.constraint_grid(cell))
-        first += _points([(pin, side) for pin, side in searches if pin in self.screened], [latch.SCREEN_CONSTRAINT])
+        first += _points([search for search in searches if search[0] in self.constraint_screened],
+                         [latch.SCREEN_CONSTRAINT])
         self._start_searches(first)
+        self.rounds = 1
         self.runs = {}
         self.results = {}
 
@@ -120,6 +132,8 @@ class Job:
         for kind in kinds:
             for point in points:
                 self.offsets[kind][point] = first_offsets(kind, self.cell, point)
+                self.steps[kind][point] = 0
+                self.moves[kind][point] = 0
 
     def _by_pin(self, group, runs, key=lambda run: run.facts["pin"], suffix=""):
         """A single-pair gate's runs in one deck, or a deck per true input."""
@@ -159,23 +173,26 @@ class Job:
         """{(pin, output rising, output): side state} of the slowest screened arcs."""
         by_state = {}
         for result, run in self._group(group):
-            key = (run.facts.get("pin"), run.facts["output_rising"], run.facts["output"])
-            delay = measured(result, run, measure_run, self.cell, self.corner, run)[0]
-            by_state.setdefault(key, {})[run.facts["state"]] = delay
+            figures = measured(result, run, measure_run, self.cell, self.corner, run)
+            for output, output_rising in run.facts["outputs"].items():
+                key = (run.facts.get("pin"), output_rising, output)
+                by_state.setdefault(key, {})[run.facts["state"]] = figures[output][0]
         return {key: measure.slowest(delays, f"{self.prefix} {group} {key}")[0] for key, delays in by_state.items()}
 
     def screened_arc_decks(self):
-        """The rest of each screened table in its slowest side state, from the screen's results."""
+        """The rest of each screened table in its slowest side state, from the screen's results. A run gives both
+        outputs, so a side state that is slowest for both is run once."""
         cell, corner, prefix = self.cell, self.corner, self.prefix
         rest = [point for point in latch.full_grid(latch.DATA_SLEWS) if point != latch.SCREEN_ARC]
-        data = []
+        data = {}
         for (pin, output_rising, output), state in self._slowest("data", latch.data_arc).items():
             if pin not in self.screened:
                 continue
             side, = [side for side in latch.deciding_states(cell, pin) if latch.label(side) == state]
-            runs = latch.data_arc_runs(cell, corner, prefix, [(pin, side)], rest)
-            data += [run for run in runs if run.facts["output"] == output and run.facts["output_rising"] == output_rising]
-        enable = []
+            for run in latch.data_arc_runs(cell, corner, prefix, [(pin, side)], rest):
+                if run.facts["outputs"][output] == output_rising:
+                    data.setdefault(run.name, run)
+        enable = {}
         rest = [point for point in latch.full_grid(latch.CLOCK_SLEWS) if point != latch.SCREEN_ARC]
         screened = {run.facts["state"]: run.facts for _, run in self._group("enable")}
         for (_, output_rising, output), state in self._slowest("enable", latch.enable_arc).items():
@@ -183,10 +200,11 @@ class Job:
             vector, = [vector for vector in latch.vectors(cell) if latch.label(vector) == facts["vector"]]
             prior, = [prior for prior in latch.vectors(cell) if latch.label(prior) == facts["prior"]]
             rising = output_rising == (output == cell.outputs[0])
-            runs = latch.enable_arc_runs(cell, corner, prefix, {rising: [vector], not rising: []}, rest,
-                                         {facts["vector"]: [prior]})
-            enable += [run for run in runs if run.facts["output"] == output]
-        return self._decks({**self._by_pin("data", data, suffix=".1"), "enable.1": enable})
+            for run in latch.enable_arc_runs(cell, corner, prefix, {rising: [vector], not rising: []}, rest,
+                                             {facts["vector"]: [prior]}):
+                enable.setdefault(run.name, run)
+        return self._decks({**self._by_pin("data", list(data.values()), suffix=".1"),
+                            "enable.1": list(enable.values())})
 
     def constraint_decks(self, round_number):
         decks = []
@@ -218,59 +236,79 @@ class Job:
                     yield self.results[f"{self.prefix}.{name}"], run
 
     def judge_round(self, round_number):
-        """Brackets each constraint point and sets the next round's offsets inside it; a search that has had its
-        rounds takes no more."""
+        """Brackets each constraint point and sets its next offsets inside the bracket, or moves its window where
+        no boundary lies in it. A search ends after its rounds of bisection; the screened states' searches lead
+        to the rest of their table."""
+        search = self.cell.search
         for kind in ("setup", "hold"):
             outcomes = {}
             for result, run in self._round(kind, round_number):
                 passed = measured(result, run, lambda wave: latch.stored(self.cell, run, wave, kind))
                 outcomes.setdefault(run.facts["point"], []).append((run.facts["offset"], passed))
             for point, pairs in outcomes.items():
-                known = self.brackets[kind].get(point, [])
-                pairs = known + pairs
+                pairs = self.brackets[kind].get(point, []) + pairs
                 self.brackets[kind][point] = pairs
-                where = f"{self.prefix}.{kind}.{round_number} point {_point_name(point)}"
-                failing, passing = measure.boundary([offset for offset, _ in pairs], [ok for _, ok in pairs], where)
-                self.offsets[kind][point] = refined_offsets(failing, passing, self.refine)
-                if round_number % self.search_rounds == self.search_rounds - 1:
-                    self.offsets[kind][point] = []
-        if self.screened and round_number == self.search_rounds - 1:
-            for kind in ("setup", "hold"):
+                where = f"{self.prefix}.{kind}.{round_number} point {_point_name(self.cell, point)}"
+                offsets, passes = [offset for offset, _ in pairs], [ok for _, ok in pairs]
+                if all(passes) or not passes[offsets.index(max(offsets))]:
+                    self.moves[kind][point] += 1
+                    if self.moves[kind][point] > latch.EXTENSIONS:
+                        outcome = "passes" if all(passes) else "fails"
+                        raise MeasureError(f"{where}: {outcome} from {min(offsets) * 1e12:.4g} to "
+                                           f"{max(offsets) * 1e12:.4g} ps, after {latch.EXTENSIONS} moves of the "
+                                           "window")
+                    low, high = latch.search_range(self.cell, kind, point)
+                    self.offsets[kind][point] = moved_offsets(offsets, passes, high - low, search["first"], where)
+                    continue
+                failing, passing = measure.boundary(offsets, passes, where)
+                self.steps[kind][point] += 1
+                done = self.steps[kind][point] >= search["rounds"]
+                self.offsets[kind][point] = [] if done else refined_offsets(failing, passing, search["refine"])
+            screen_done = not any(self.offsets[kind][point] for point in self.offsets[kind]
+                                  if point[3] in self.constraint_screened)
+            if not self.rest_started[kind] and screen_done:
+                self.rest_started[kind] = True
                 self._start_searches(self.greatest_points(kind), [kind])
+        active = any(offsets for kind in self.offsets.values() for offsets in kind.values())
+        self.rounds = round_number + (2 if active else 1)
 
     def greatest_points(self, kind):
-        """The rest of each screened input's table, in the side state with the greatest constraint at the screen
+        """The rest of each screened input's table, in the constraint state with the greatest value at the screen
         point, for each edge."""
         rest = [point for point in latch.constraint_grid(self.cell) if point != latch.SCREEN_CONSTRAINT]
         by_state = {}
         for point, pairs in self.brackets[kind].items():
-            clock, data, rising, pin, side = point
-            if pin in self.screened:
+            clock, data, rising, pin, side, load, level = point
+            if pin in self.constraint_screened:
                 _, passing = measure.boundary([offset for offset, _ in pairs], [ok for _, ok in pairs])
-                by_state.setdefault((pin, rising), {})[side] = passing
-        return [(clock, data, rising, pin, max(values, key=values.get)) for (pin, rising), values in by_state.items()
-                for clock, data in rest]
+                by_state.setdefault((pin, rising), {})[(side, level)] = passing
+        found = []
+        for (pin, rising), values in by_state.items():
+            side, level = max(values, key=values.get)
+            found += [(clock, data, rising, pin, side, load, level) for clock, data, load in rest]
+        return found
 
     def constraints(self):
-        """The least passing offset of each point after the last round."""
+        """The least passing offset of each point after the last round, the greatest over constraint states."""
         values = {}
         for kind in ("setup", "hold"):
             by_state = {}
             for point, pairs in self.brackets[kind].items():
-                clock, data, rising, pin, side = point
-                where = f"{self.prefix}.{kind} point {_point_name(point)}"
+                clock, data, rising, pin, side, load, level = point
+                where = f"{self.prefix}.{kind} point {_point_name(self.cell, point)}"
                 _, passing = measure.boundary([offset for offset, _ in pairs], [ok for _, ok in pairs], where)
-                by_state.setdefault((pin, clock, data, rising), {})[latch.label(dict(side))] = passing
+                state = latch.state_label(self.cell, dict(side), level)
+                by_state.setdefault((pin, clock, data, load, rising), {})[state] = passing
             values[kind] = greatest_by_pin(by_state)
         return values
 
     def arcs(self, group, measure_run):
         by_state = {}
         for result, run in self._group(group):
-            key = (run.facts.get("pin"), run.facts["slew"], run.facts["load"], run.facts["output_rising"],
-                   run.facts["output"])
-            by_state.setdefault(key, {})[run.facts["state"]] = measured(result, run, measure_run, self.cell,
-                                                                        self.corner, run)
+            figures = measured(result, run, measure_run, self.cell, self.corner, run)
+            for output, output_rising in run.facts["outputs"].items():
+                key = (run.facts.get("pin"), run.facts["slew"], run.facts["load"], output_rising, output)
+                by_state.setdefault(key, {})[run.facts["state"]] = figures[output]
         return slowest_by_pin(by_state)
 
     def capacitances(self):
@@ -316,9 +354,10 @@ def greatest_by_pin(by_state):
     return values
 
 
-def _point_name(point):
-    clock, data, rising, pin, side = point
-    return f"{pin} {latch.label(dict(side)) or '-'} ({clock}, {data}, {'rise' if rising else 'fall'})"
+def _point_name(cell, point):
+    clock, data, rising, pin, side, load, level = point
+    state = latch.state_label(cell, dict(side), level) or "-"
+    return f"{pin} {state} ({clock}, {data}, {load}, {'rise' if rising else 'fall'})"
 
 
 # Cached cells, so that one cell can be characterised again alone
@@ -390,14 +429,17 @@ def characterise(cell_names=LATCH_CELLS, workers=None, scratch=SCRATCH, settings
         for job in jobs:
             job.take([result for result in results if result.deck.name.startswith(job.prefix + ".")])
 
+    # A latch job's rounds grow while its searches move their windows
     run([deck for job in jobs for deck in job.first_decks()])
-    for round_number in range(max(job.rounds for job in jobs)):
+    round_number = 0
+    while any(round_number < job.rounds for job in jobs):
         for job in jobs:
             if round_number < job.rounds:
                 job.judge_round(round_number)
         later = [job for job in jobs if round_number + 1 < job.rounds]
         if later:
             run([deck for job in later for deck in job.constraint_decks(round_number + 1)])
+        round_number += 1
 
     for job in jobs:
         folder = Path(scratch) / job.corner.name
