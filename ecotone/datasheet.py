@@ -62,6 +62,12 @@ SPEC_CELLS = {
     "fill_2_rail_leakage": ["ec_fill_2"],
 }
 
+# tsel_loaded rows, each on the cell whose tables it checks
+SPEC_CELLS |= {f"{cell}_phi_y_{edge}_{load}_error": [f"tsel_{cell}"]
+               for cell in ("pbuf", "nbuf") for edge in ("rise", "fall") for load in ("pins", "10f")}
+SPEC_CELLS |= {f"pbuf_setup_a_{edge}_{load}_slack": ["tsel_pbuf"] for edge in ("rise", "fall") for load in ("10f", "30f")}
+SPEC_CELLS |= {f"pao21_hold_{pin}_slack": ["tsel_pao21"] for pin in "abc"}
+
 # Liberty units that the conversions below assume
 UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW", "capacitive_load_unit": [["1", "pf"]]}
 PICO = 1000.0
