@@ -161,8 +161,8 @@ commit da1bded, both corners.
 Constraint searches now stop at the resolution the arcs check needs. It tests
 each constraint at its value and 30% short of it, so a flip-flop search stops
 once its bracket is within a tenth of the passing offset, or within 1.5 ps
-near zero, and the latch searches of the TSEL cells run two rounds over
-narrower ranges (a 52 ps bracket, against constraints of 0.65 ns and more).
+near zero, and the TSEL searches bisect a window down to 56 ps, against
+constraints of 0.65 ns and more.
 Before the cut the earlier drawings took 242 runs and 2,766 worker-seconds,
 and 209 runs and 2,209 worker-seconds after it, so the cut saved 20%. The
 searches of ec_sdfrq_dr are still the largest single item, because its three
@@ -172,19 +172,21 @@ TSEL gates with several input pairs
 -----------------------------------
 
 A gate such as tsel_pao21 has data arcs, setup and hold for every input in
-every side state of the other inputs where it decides the output, so run as
-tsel_pbuf is it would take 2,056 transients a corner (B alone decides in
-three side states). We cut this in two ways:
+every side state of the other inputs where it decides the output (B alone
+decides in three side states). We cut this in two ways:
 
 * Screening. An input that decides in several side states runs all of them
   at the middle slew and load, and the rest of each table only in the
-  slowest one for that output and edge. Its setup and hold are searched in
-  every side state at the middle clock slew and the sharp data edge, and the
-  rest of the table only in the greatest one. The enable arcs run the eight
-  input vectors the same way.
+  slowest one for that output and edge. The enable arcs run the eight input
+  vectors the same way. Setup and hold are searched in every constraint
+  state (side state, and for a P gate each input low level) at the middle
+  clock slew, the sharp data edge and 10 fF, and the rest of the table only
+  in the greatest one. tsel_pbuf is screened this way over its two low
+  levels.
 * Window searches. Each setup and hold search spans 1.8 ns around an
-  estimate from the ramps and bisects it to 56 ps in five rounds (seven
-  transients), where tsel_pbuf's two rounds over 2.5 ns take fourteen.
+  estimate from the ramps and the output load and bisects it to 56 ps in
+  five rounds (seven transients). A window that misses the boundary moves
+  by its span.
 
 tsel_pao21 on its schematic netlist, both corners, six workers
 (``taskset -c 2-7``), took 98 ngspice runs (1,552 transients) and 799
@@ -275,6 +277,17 @@ These figures are from one run of ``python -m ecotone.characterise ec_inv_2
 ec_buf_4 ec_tiehl`` on the extracted netlists with 3 ps steps, on six
 workers (``taskset -c 2-7``) while other jobs ran beside it.
 
+Load-indexed TSEL tables
+------------------------
+
+Since the TSEL tables load Y and YN alike and index setup and hold on that
+load, a whole ``make characterise`` on four workers (``taskset -c 0-3``,
+2026-12-21, other jobs on the other cores) took 575 ngspice runs and 3,760
+worker-seconds. The TSEL gates took 1,963 of them: tsel_pbuf 288,
+tsel_nbuf 286, tsel_pao21 786 and tsel_nxor2 603. One run now gives both
+output edges, which halves the arc runs and pays for most of the three
+times as many constraint points.
+
 Run budgets for the cells still to come
 ---------------------------------------
 
@@ -297,14 +310,13 @@ the cla4 block.
      - D and DE decide the next state, and SN adds recovery and removal
        (2-core CI run of commit 3a35ddc)
    * - tsel_pao21
-     - 400, spent 618
-     - three input pairs against tsel_pbuf's one; 776 with the full constraint
-       grid, 507 with setup and hold at PHI's middle slew only, 618 with the
-       enable arcs opened after every vector of the other level
+     - 400, spent 786
+     - three input pairs against tsel_pbuf's one, setup and hold at PHI's
+       middle slew and three loads, at two input low levels
    * - tsel_nxor2
-     - 300, spent 667
-     - two input pairs, each deciding in two side states; data arcs 270,
-       searches 243, enable arcs 94 (after every prior vector)
+     - 300, spent 603
+     - two input pairs, each deciding in two side states, setup and hold at
+       PHI's middle slew and three loads
    * - ec_inv_2
      - 40, spent 28
      - delay, slew and energy tables on an 8 by 6 grid with 3 ps steps, leakage
@@ -324,10 +336,10 @@ A cell that goes past its budget must cut its own run count (side states,
 table sizes or search ranges) before it lands, or take the time from
 another cell's line in this table.
 
-The two gates with several input pairs went past their lines by 585
-worker-seconds together (six workers, ``python -m ecotone.characterise
-tsel_pao21 tsel_nxor2``), after their setup and hold were cut to PHI's middle
-slew (the 1.5 ns of the block's 100 MHz power clock; the buffers keep three
+The two gates with several input pairs went past their lines by 689
+worker-seconds together (``make characterise`` on four workers, section
+Load-indexed TSEL tables), with their setup and hold at PHI's middle slew
+only (the 1.5 ns of the block's 100 MHz power clock; the buffers keep three
 slews). The overrun is taken from the time kept for the cla4 block, which
 leaves that block about 20 worker-seconds with its sign-off share, too
 little for the block's own flow and vector runs. Before the cla4 block lands

@@ -15,14 +15,14 @@ module tsel_nbuf (Y, YN, A, AN, PHI);
   assign YN = !state;
 
   specify
-    (A => Y) = (0.5387, 0.3493);
-    (AN => Y) = (0.5387, 0.3493);
-    (posedge PHI => (Y +: A)) = (0.7156, 0.7527);
-    (A => YN) = (0.5376, 0.3481);
-    (AN => YN) = (0.5376, 0.3481);
-    (posedge PHI => (YN -: A)) = (0.717, 0.7532);
-    $setuphold(negedge PHI, A, 1.01, -0.8542);
-    $setuphold(negedge PHI, AN, 1.01, -0.8542);
+    (A => Y) = (0.7257, 0.3661);
+    (AN => Y) = (0.7257, 0.3661);
+    (posedge PHI => (Y +: A)) = (1.035, 0.7856);
+    (A => YN) = (0.7245, 0.3646);
+    (AN => YN) = (0.7245, 0.3646);
+    (posedge PHI => (YN -: A)) = (1.034, 0.7846);
+    $setuphold(negedge PHI, A, 1.814, -0.8667);
+    $setuphold(negedge PHI, AN, 1.814, -0.8667);
   endspecify
 endmodule
 `endcelldefine

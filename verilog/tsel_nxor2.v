@@ -15,20 +15,20 @@ module tsel_nxor2 (Y, YN, A, AN, B, BN, PHI);
   assign YN = !state;
 
   specify
-    (A => Y) = (0.683, 0.4074);
-    (AN => Y) = (0.683, 0.4074);
-    (B => Y) = (0.7489, 0.435);
-    (BN => Y) = (0.7489, 0.435);
-    (posedge PHI => (Y +: (A ^ B))) = (0.9528, 0.885);
-    (A => YN) = (0.6944, 0.4141);
-    (AN => YN) = (0.6944, 0.4141);
-    (B => YN) = (0.7657, 0.441);
-    (BN => YN) = (0.7657, 0.441);
-    (posedge PHI => (YN -: (A ^ B))) = (0.9677, 0.8759);
-    $setuphold(negedge PHI, A, 1.148, -0.9792);
-    $setuphold(negedge PHI, AN, 1.148, -0.9792);
-    $setuphold(negedge PHI, B, 1.204, -1.035);
-    $setuphold(negedge PHI, BN, 1.204, -1.035);
+    (A => Y) = (0.9303, 0.4303);
+    (AN => Y) = (0.9303, 0.4303);
+    (B => Y) = (0.9735, 0.4508);
+    (BN => Y) = (0.9735, 0.4508);
+    (posedge PHI => (Y +: (A ^ B))) = (1.245, 0.8881);
+    (A => YN) = (0.9473, 0.4367);
+    (AN => YN) = (0.9473, 0.4367);
+    (B => YN) = (0.9904, 0.4575);
+    (BN => YN) = (0.9904, 0.4575);
+    (posedge PHI => (YN -: (A ^ B))) = (1.264, 0.8837);
+    $setuphold(negedge PHI, A, 2.151, -0.9792);
+    $setuphold(negedge PHI, AN, 2.151, -0.9792);
+    $setuphold(negedge PHI, B, 2.151, -1.035);
+    $setuphold(negedge PHI, BN, 2.151, -1.035);
   endspecify
 endmodule
 `endcelldefine

@@ -15,26 +15,26 @@ module tsel_pao21 (Y, YN, A, AN, B, BN, C, CN, PHI);
   assign YN = !state;
 
   specify
-    (A => Y) = (0.863, 1.517);
-    (AN => Y) = (0.863, 1.517);
-    (B => Y) = (0.6125, 1.433);
-    (BN => Y) = (0.6125, 1.433);
-    (C => Y) = (0.9052, 1.621);
-    (CN => Y) = (0.9052, 1.621);
-    (negedge PHI => (Y +: ((A & C) | B))) = (1.157, 1.286);
-    (A => YN) = (0.8399, 1.651);
-    (AN => YN) = (0.8399, 1.651);
-    (B => YN) = (0.7623, 1.031);
-    (BN => YN) = (0.7623, 1.031);
-    (C => YN) = (0.8901, 1.716);
-    (CN => YN) = (0.8901, 1.716);
-    (negedge PHI => (YN -: ((A & C) | B))) = (1.148, 1.315);
-    $setuphold(posedge PHI, A, 2.004, -1.779);
-    $setuphold(posedge PHI, AN, 2.004, -1.779);
-    $setuphold(posedge PHI, B, 1.779, -1.329);
-    $setuphold(posedge PHI, BN, 1.779, -1.329);
-    $setuphold(posedge PHI, C, 2.06, -1.835);
-    $setuphold(posedge PHI, CN, 2.06, -1.835);
+    (A => Y) = (1.118, 1.719);
+    (AN => Y) = (1.118, 1.719);
+    (B => Y) = (0.7205, 1.704);
+    (BN => Y) = (0.7205, 1.704);
+    (C => Y) = (1.16, 1.81);
+    (CN => Y) = (1.16, 1.81);
+    (negedge PHI => (Y +: ((A & C) | B))) = (1.19, 1.55);
+    (A => YN) = (1.093, 1.829);
+    (AN => YN) = (1.093, 1.829);
+    (B => YN) = (1.042, 1.276);
+    (BN => YN) = (1.042, 1.276);
+    (C => YN) = (1.142, 1.876);
+    (CN => YN) = (1.142, 1.876);
+    (negedge PHI => (YN -: ((A & C) | B))) = (1.186, 1.581);
+    $setuphold(posedge PHI, A, 3.939, -1.385);
+    $setuphold(posedge PHI, AN, 3.939, -1.385);
+    $setuphold(posedge PHI, B, 3.827, -1.104);
+    $setuphold(posedge PHI, BN, 3.827, -1.104);
+    $setuphold(posedge PHI, C, 3.939, -1.442);
+    $setuphold(posedge PHI, CN, 3.939, -1.442);
   endspecify
 endmodule
 `endcelldefine

@@ -15,14 +15,14 @@ module tsel_pbuf (Y, YN, A, AN, PHI);
   assign YN = !state;
 
   specify
-    (A => Y) = (0.4652, 0.7118);
-    (AN => Y) = (0.4652, 0.7118);
-    (negedge PHI => (Y +: A)) = (0.8237, 0.8333);
-    (A => YN) = (0.4668, 0.7061);
-    (AN => YN) = (0.4668, 0.7061);
-    (negedge PHI => (YN -: A)) = (0.8312, 0.8326);
-    $setuphold(posedge PHI, A, 1.375, -1.323);
-    $setuphold(posedge PHI, AN, 1.375, -1.323);
+    (A => Y) = (0.5832, 0.9667);
+    (AN => Y) = (0.5832, 0.9667);
+    (negedge PHI => (Y +: A)) = (0.9105, 1.124);
+    (A => YN) = (0.5839, 0.96);
+    (AN => YN) = (0.5839, 0.96);
+    (negedge PHI => (YN -: A)) = (0.9116, 1.12);
+    $setuphold(posedge PHI, A, 2.645, -1.16);
+    $setuphold(posedge PHI, AN, 2.645, -1.16);
   endspecify
 endmodule
 `endcelldefine
