@@ -320,6 +320,13 @@ Faults found in the landed library
      - Both outputs loaded alike. Constraints indexed on load, at both low
        levels.
      - tsel_loaded rows.
+   * - L2
+     - medium
+     - Flop constraints were taken at a 100 ps CK edge; ec_edfsq's setup
+       missed at the pipe's 32 ps clock.
+     - Setup and recovery at 30 ps, hold and removal at 1 ns, each where
+       greatest.
+     - flop_clock rows.
 
 Faults planted in both views
 ----------------------------

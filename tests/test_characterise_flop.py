@@ -116,6 +116,21 @@ def test_enable_constraint_runs_store_what_the_winning_edge_decides():
     assert (run_.facts["expect"], run_.facts["prior"]) == (True, True)
 
 
+def test_each_constraint_takes_the_clock_edge_where_it_is_greatest():
+    # setup and recovery at the block's 30 ps clock, hold and removal at the slowest edge of the CK-to-Q tables
+    cell = scan_cell()
+    ramps = {}
+    for search in flop.searches(cell):
+        run_ = flop.constraint_run(cell, search, 0.1e-9, "test", 0)
+        times = [time for time, _ in run_.sources["CK"]]
+        rise = next(index for index in range(1, len(times)) if times[index] >= flop.SEARCH_EDGE)
+        ramps.setdefault(search.kind, set()).add(round((times[rise] - times[rise - 1]) * 1e12))
+    fast, slow = round(0.03e3 * flop.RAMP), round(1.0e3 * flop.RAMP)
+    assert ramps == {"setup": {fast}, "recovery": {fast}, "hold": {slow}, "removal": {slow}}
+    assert flop.CONSTRAINT_CLOCK_SLEWS["setup"][0] < min(flop.CLOCK_SLEWS)
+    assert flop.CONSTRAINT_CLOCK_SLEWS["hold"][-1] == max(flop.CLOCK_SLEWS)
+
+
 def test_loading_pulse_has_the_enable_high():
     cell = enable_cell()
     start, events = flop._stimulus(cell, {"D": True, "DE": False}, False)
@@ -421,3 +436,12 @@ def test_flop_verilog_model_with_an_active_high_preset_fails():
     ff["attrs"]["preset"] = "SN"
     with pytest.raises(verilog.VerilogError, match="an active-low preset, not 'SN'"):
         verilog.flop_model(cell)
+
+
+def test_constraint_tables_carry_their_clock_edge():
+    pins = _pins(parsed()["ec_edfsq"])
+    for pin, kind, slew in (("D", "setup_rising", 0.03), ("D", "hold_rising", 1.0), ("SN", "recovery_rising", 0.03),
+                            ("SN", "removal_rising", 1.0)):
+        timing, = [group for group in lib.groups(pins[pin], "timing") if group["attrs"]["timing_type"] == kind]
+        for table in timing["groups"]:
+            assert lib.floats(table["attrs"]["index_1"][0][0]) == [slew]

@@ -18,9 +18,9 @@ module ec_cdfrq (Q, CK, D, DN, RN);
   specify
     (posedge CK => (Q : D)) = (0.4151, 0.4138);
     (negedge RN => (Q : 1'b0)) = 0.4598;
-    $setuphold(posedge CK, D, -0.1367, 0.2969);
-    $setuphold(posedge CK, DN, -0.1367, 0.2969);
-    $recrem(posedge RN, posedge CK, 0.1094, -0.08984);
+    $setuphold(posedge CK, D, -0.1074, 0.5312);
+    $setuphold(posedge CK, DN, -0.1074, 0.5312);
+    $recrem(posedge RN, posedge CK, 0.1445, 0.01709);
   endspecify
 endmodule
 `endcelldefine

@@ -18,9 +18,9 @@ module ec_edfsq (Q, CK, D, DE, SN);
   specify
     (posedge CK => (Q : D)) = (0.3809, 0.3735);
     (negedge SN => (Q : 1'b1)) = 0.4474;
-    $setuphold(posedge CK, D, 0.168, -0.0459);
-    $setuphold(posedge CK, DE, 0.2266, -0.05176);
-    $recrem(posedge SN, posedge CK, -0.03711, 0.1445);
+    $setuphold(posedge CK, D, 0.2148, 0.2266);
+    $setuphold(posedge CK, DE, 0.2734, 0.2266);
+    $recrem(posedge SN, posedge CK, -0.001953, 0.4375);
   endspecify
 endmodule
 `endcelldefine

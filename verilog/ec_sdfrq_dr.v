@@ -21,10 +21,10 @@ module ec_sdfrq_dr (Q, QN, CK, D, SI, SE, RN);
     (negedge RN => (Q : 1'b0)) = 0.3461;
     (posedge CK => (QN : D)) = (0.3822, 0.3808);
     (negedge RN => (QN : 1'b1)) = 0.4318;
-    $setuphold(posedge CK, D, 0.1914, -0.06641);
-    $setuphold(posedge CK, SI, 0.1914, -0.06641);
-    $setuphold(posedge CK, SE, 0.25, -0.06055);
-    $recrem(posedge RN, posedge CK, 0.09766, -0.04004);
+    $setuphold(posedge CK, D, 0.2266, 0.168);
+    $setuphold(posedge CK, SI, 0.2266, 0.1562);
+    $setuphold(posedge CK, SE, 0.2969, 0.168);
+    $recrem(posedge RN, posedge CK, 0.1328, 0.1328);
   endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,10 @@ from .ngspice import MAX_STEP, OPTIONS, RAMP, STEP, Deck, model_lines
 CLOCK_SLEWS = [0.05, 0.3, 1.0]
 CLEAR_SLEWS = [0.05, 0.3, 1.0]
 LOADS = [0.003, 0.01, 0.03]
-CONSTRAINT_CLOCK_SLEWS = [0.1]
+# Setup and recovery grow as the CK edge gets faster, hold and removal as it gets slower (each flop at both
+# corners, searched at CK edges of 30 ps, 0.3 ns and 1 ns). Each is taken at the end of the CK slews where it is
+# greatest, so that it holds from the block's 30 ps clock to the slowest edge of the CK-to-Q tables.
+CONSTRAINT_CLOCK_SLEWS = {"setup": [0.03], "recovery": [0.03], "hold": [1.0], "removal": [1.0]}
 CONSTRAINT_DATA_SLEWS = [0.1]
 PASSIVE_SLEWS = [0.1]
 
@@ -332,23 +335,28 @@ def searches(cell):
     """Setup and hold of every free input where it decides the next state, in each such side state and stored
     level; recovery and removal of the clear or set where the other level is to be stored."""
     found = []
-    points = [(i, j) for i in range(len(CONSTRAINT_CLOCK_SLEWS)) for j in range(len(CONSTRAINT_DATA_SLEWS))]
-    for point in points:
-        for pin in cell.free:
-            for state in states(cell, {pin: False}):
-                flipped = {**state, pin: True}
-                side = {key: value for key, value in state.items() if key != pin}
-                for stored in deciding_levels(cell, state, flipped):
-                    for kind in ("setup", "hold"):
+    for kind in ("setup", "hold"):
+        for point in constraint_points(kind):
+            for pin in cell.free:
+                for state in states(cell, {pin: False}):
+                    flipped = {**state, pin: True}
+                    side = {key: value for key, value in state.items() if key != pin}
+                    for stored in deciding_levels(cell, state, flipped):
                         for rising in (True, False):
                             found.append(Search(kind, pin, rising, side, point, stored))
-        for kind in ("recovery", "removal"):
+    for kind in ("recovery", "removal"):
+        for point in constraint_points(kind):
             found.append(Search(kind, cell.force, True, stored_states(cell)[not cell.forced], point))
     return found
 
 
+def constraint_points(kind):
+    """(CK slew, data slew) index pairs of a constraint's table."""
+    return [(i, j) for i in range(len(CONSTRAINT_CLOCK_SLEWS[kind])) for j in range(len(CONSTRAINT_DATA_SLEWS))]
+
+
 def constraint_run(cell, search, offset, prefix, number):
-    clock_ramp = CONSTRAINT_CLOCK_SLEWS[search.point[0]] * 1e-9 * RAMP
+    clock_ramp = CONSTRAINT_CLOCK_SLEWS[search.kind][search.point[0]] * 1e-9 * RAMP
     data_ramp = CONSTRAINT_DATA_SLEWS[search.point[1]] * 1e-9 * RAMP
     edge = (SEARCH_EDGE, clock_ramp, cell.clock, True)
     if search.kind in ("setup", "hold"):
@@ -615,10 +623,11 @@ def _arc_tables(slews, figures, output, edges):
 def _constraint_tables(constraints, kind, pin, edges):
     tables = {}
     for rising in edges:
+        clocks = CONSTRAINT_CLOCK_SLEWS[kind]
         values = [[constraints[(kind, pin, rising, (i, j))] * 1e9 for j in range(len(CONSTRAINT_DATA_SLEWS))]
-                  for i in range(len(CONSTRAINT_CLOCK_SLEWS))]
+                  for i in range(len(clocks))]
         name = "rise_constraint" if rising else "fall_constraint"
-        tables[name] = lib.Table("constraint", CONSTRAINT_CLOCK_SLEWS, CONSTRAINT_DATA_SLEWS, values)
+        tables[name] = lib.Table("constraint", clocks, CONSTRAINT_DATA_SLEWS, values)
     return tables
 
 
