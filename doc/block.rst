@@ -170,6 +170,10 @@ block's pins. The vias have pads exactly one track wide, so they add no
 Metal2 outside the reserved track. Metal2 blockages along the three tracks
 keep signal wires off them where static cells leave them empty.
 
+PHI, PREF and NREF must stay between VSS and VDD. VDD comes up before they
+are driven and goes down after they stop, because PHI and PREF reach PMOS
+diffusions in the NWell on VDD.
+
 We chose the grid over routing PHI as a signal. The abutted Metal2 pins
 already join every TSEL cell in a row, so any route the router picked would
 only add a second, arbitrary path to the same net, and a signal net is

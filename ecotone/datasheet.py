@@ -686,6 +686,8 @@ def tsel_part(sheet, project, name):
                     "a static cell.")
     sheet.paragraph("The resonant PHI generator and the reference generator are not built. A block takes PHI, "
                     "PREF and NREF from outside the library.")
+    sheet.paragraph("PHI, PREF and NREF must stay between VSS and VDD. VDD comes up before they are driven and goes "
+                    "down after they stop, because PHI and PREF reach PMOS diffusions in the NWell on VDD.")
     sheet.paragraph("The references must track process and temperature, because no fixed pair holds over both "
                     "(design review, case R9). The library is characterised with vpref and vnref of "
                     f"{corners}.")
