@@ -68,6 +68,14 @@ SPEC_CELLS |= {f"{cell}_phi_y_{edge}_{load}_error": [f"tsel_{cell}"]
 SPEC_CELLS |= {f"pbuf_setup_a_{edge}_{load}_slack": ["tsel_pbuf"] for edge in ("rise", "fall") for load in ("10f", "30f")}
 SPEC_CELLS |= {f"pao21_hold_{pin}_slack": ["tsel_pao21"] for pin in "abc"}
 
+# flop_clock rows, each on the flop whose tables it checks
+SPEC_CELLS |= {f"{stem}_{kind}_{pin}_{clock}_slack": [cell]
+               for cell, stem, force in (("ec_sdfrq_dr", "sdfrq_dr", "rn"), ("ec_cdfrq", "cdfrq", "rn"),
+                                         ("ec_edfsq", "edfsq", "sn"))
+               for kind, pin in (("setup", "d"), ("hold", "d"), ("recovery", force), ("removal", force))
+               for clock in ("ck30", "ck1000")}
+SPEC_CELLS["edfsq_setup_d_rise_ck30_slack"] = ["ec_edfsq"]
+
 # Liberty units that the conversions below assume
 UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW", "capacitive_load_unit": [["1", "pf"]]}
 PICO = 1000.0
