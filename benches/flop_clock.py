@@ -18,11 +18,14 @@ sys.path.insert(0, str(ROOT))
 from benches.tsel_loaded import (  # noqa: E402
     FAILED, Search, bisect_all, cell_group, check_units, corner_from_environment, instance, least, lookup, pin_group,
     pwl, read_cells, read_library, timing_group, voltages)
-from benches.tsel_refs import BenchError, check_temperature, subcircuit  # noqa: E402
+from benches.tsel_refs import BenchError, check_temperature, report, subcircuit  # noqa: E402
 from ecotone.characterise.config import KIT, ConfigError, evaluate  # noqa: E402
 
-# Edges in ns from 20 to 80%, so each linear ramp lasts 1/0.6 of its slew
+# Edges in ns from 20 to 80%, so each linear ramp lasts 1/0.6 of its slew. Setup and recovery grow as the CK edge
+# gets faster and hold and removal as it gets slower, so each is searched at the end of the CK slews where it is
+# greatest: the block's 30 ps clock or the slowest edge of the CK-to-Q tables.
 CLOCK_SLEWS = {"ck30": 0.03, "ck1000": 1.0}
+CLOCKS = {"setup": "ck30", "recovery": "ck30", "hold": "ck1000", "removal": "ck1000"}
 DATA_SLEW = 0.1
 RAMP = 1 / 0.6
 FAST = 50e-12
@@ -128,13 +131,12 @@ def deciding_states(cell):
 def cases(cell):
     found = []
     force = FLOPS[cell]["force"]
-    for clock in CLOCK_SLEWS:
-        for side, stored in deciding_states(cell):
-            for kind in ("setup", "hold"):
-                for rising in (True, False):
-                    found.append(Case(cell, kind, "D", rising, clock, side, stored))
-        for kind in ("recovery", "removal"):
-            found.append(Case(cell, kind, force, True, clock))
+    for side, stored in deciding_states(cell):
+        for kind in ("setup", "hold"):
+            for rising in (True, False):
+                found.append(Case(cell, kind, "D", rising, CLOCKS[kind], side, stored))
+    for kind in ("recovery", "removal"):
+        found.append(Case(cell, kind, force, True, CLOCKS[kind]))
     return found
 
 
@@ -538,16 +540,11 @@ def main():
     except (BenchError, OSError) as error:
         print(f"flop_clock: {error}", file=sys.stderr)
         return 1
-    if broken := [name for name, value in found.items() if not math.isfinite(value)]:
-        print(f"flop_clock: {', '.join(broken)} not finite", file=sys.stderr)
-        return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     found["wall_s"] = time.monotonic() - started
     found["cpu_s"] = used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime
-    for name, value in found.items():
-        print(f"{name} = {value:.2f}")
-    return 0
+    return report("flop_clock", found)
 
 
 if __name__ == "__main__":

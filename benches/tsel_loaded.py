@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.tsel_refs import BenchError, check_temperature, setting, subcircuit  # noqa: E402
+from benches.tsel_refs import BenchError, check_temperature, report, setting, subcircuit  # noqa: E402
 from ecotone import liberty  # noqa: E402
 from ecotone.characterise.config import ConfigError, evaluate  # noqa: E402
 
@@ -713,12 +713,7 @@ def main():
     except (BenchError, OSError) as error:
         print(f"tsel_loaded: {error}", file=sys.stderr)
         return 1
-    if broken := [name for name, value in figures.items() if not math.isfinite(value)]:
-        print(f"tsel_loaded: {', '.join(broken)} not finite", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.2f}")
-    return 0
+    return report("tsel_loaded", figures)
 
 
 if __name__ == "__main__":

@@ -206,6 +206,16 @@ def setting(name):
     return value
 
 
+def report(bench, found):
+    """Prints each figure as "name = value"; a figure that is not finite fails the bench."""
+    if broken := [name for name, value in found.items() if not math.isfinite(value)]:
+        print(f"{bench}: {', '.join(broken)} not finite", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.2f}")
+    return 0
+
+
 def main():
     try:
         netlist, header, folder = Path(setting("NETLIST")), Path(setting("HEADER")), Path(setting("DIR"))
@@ -220,13 +230,7 @@ def main():
     except (BenchError, OSError) as error:
         print(f"tsel_refs: {error}", file=sys.stderr)
         return 1
-    found = figures(vtp, vtn, vdd, vpref, vnref)
-    if broken := [name for name, value in found.items() if not math.isfinite(value)]:
-        print(f"tsel_refs: {', '.join(broken)} not finite", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.2f}")
-    return 0
+    return report("tsel_refs", figures(vtp, vtn, vdd, vpref, vnref))
 
 
 if __name__ == "__main__":

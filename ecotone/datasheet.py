@@ -72,8 +72,8 @@ SPEC_CELLS |= {f"pao21_hold_{pin}_slack": ["tsel_pao21"] for pin in "abc"}
 SPEC_CELLS |= {f"{stem}_{kind}_{pin}_{clock}_slack": [cell]
                for cell, stem, force in (("ec_sdfrq_dr", "sdfrq_dr", "rn"), ("ec_cdfrq", "cdfrq", "rn"),
                                          ("ec_edfsq", "edfsq", "sn"))
-               for kind, pin in (("setup", "d"), ("hold", "d"), ("recovery", force), ("removal", force))
-               for clock in ("ck30", "ck1000")}
+               for kind, pin, clock in (("setup", "d", "ck30"), ("hold", "d", "ck1000"),
+                                        ("recovery", force, "ck30"), ("removal", force, "ck1000"))}
 SPEC_CELLS["edfsq_setup_d_rise_ck30_slack"] = ["ec_edfsq"]
 
 # Liberty units that the conversions below assume

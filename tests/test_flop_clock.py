@@ -130,12 +130,11 @@ def test_figures_name_every_row(library, monkeypatch):
     passing = {search.name: 100e-12 for search in searches}
     passing["edfsq_setup_d_rise_ck30_de1"] = 110e-12
     found, _, _, chosen = bench.figures(library, searches, passing)
-    rows = {f"edfsq_{kind}_{pin}_{clock}" for kind, pin in (("setup", "d"), ("hold", "d"), ("recovery", "sn"),
-                                                           ("removal", "sn")) for clock in ("ck30", "ck1000")}
+    rows = {"edfsq_setup_d_ck30", "edfsq_hold_d_ck1000", "edfsq_recovery_sn_ck30", "edfsq_removal_sn_ck1000"}
     assert set(chosen) == rows | {"edfsq_setup_d_rise_ck30"}
     assert found["edfsq_setup_d_ck30_slack_ps"] == pytest.approx(-5)
     assert found["edfsq_setup_d_rise_ck30_slack_ps"] == pytest.approx(-5)
-    assert found["edfsq_hold_d_ck30_slack_ps"] == pytest.approx(5)
+    assert found["edfsq_hold_d_ck1000_slack_ps"] == pytest.approx(5)
 
 
 # Searches and their pass test
@@ -196,9 +195,11 @@ def test_deciding_states():
 
 def test_search_count_and_names():
     names = [search.name for cell in bench.FLOPS for search in bench.searches(cell)]
-    assert len(names) == len(set(names)) == 20 + 12 + 12
+    # each constraint at the CK edge where it is greatest
+    assert len(names) == len(set(names)) == 10 + 6 + 6
     assert "sdfrq_dr_hold_d_fall_ck1000_si1se0" in names
-    assert "edfsq_removal_sn_ck30" in names
+    assert "edfsq_removal_sn_ck1000" in names and "edfsq_recovery_sn_ck30" in names
+    assert not any(name.startswith(("edfsq_removal", "edfsq_hold")) and "ck30" in name for name in names)
 
 
 # Stimulus
