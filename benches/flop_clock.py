@@ -5,7 +5,6 @@ import itertools
 import math
 import os
 import resource
-import subprocess
 import sys
 import threading
 import time
@@ -16,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.tsel_loaded import (  # noqa: E402
-    FAILED, Search, bisect_all, cell_group, check_units, corner_from_environment, instance, least, lookup, pin_group,
-    pwl, read_cells, read_library, timing_group, voltages)
-from benches.tsel_refs import BenchError, check_temperature, report, subcircuit  # noqa: E402
+    Search, bisect_all, cell_group, check_units, corner_from_environment, instance, least, lookup, pin_group, pwl,
+    read_cells, read_library, run_ngspice, timing_group, voltages)
+from benches.tsel_refs import BenchError, report, subcircuit  # noqa: E402
 from ecotone.characterise.config import KIT, ConfigError, evaluate  # noqa: E402
 
 # Edges in ns from 20 to 80%, so each linear ramp lasts 1/0.6 of its slew. Setup and recovery grow as the CK edge
@@ -58,7 +57,6 @@ SETTLED = 0.1
 SHARE = 0.05
 FLOOR_PS = 2.0
 
-TIMEOUT = 1800
 WORKERS = 3
 
 FLOPS = {
@@ -294,23 +292,8 @@ def run_deck(text, files, vectors, folder, stem, corner):
     spice_init(folder)
     for name in files:
         (folder / name).unlink(missing_ok=True)
-    deck, log = folder / f"{stem}.sp", folder / f"{stem}.log"
-    deck.write_text(text)
     environment = {**os.environ, "PDK": KIT, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT, env=environment)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice timed out after {TIMEOUT} s on {deck}") from None
-    except OSError as error:
-        raise BenchError(f"ngspice did not start on {deck}: {error}") from None
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    errors = [line.strip() for line in output.split("\n") if FAILED.search(line)]
-    if done.returncode or errors:
-        raise BenchError(f"ngspice failed on {deck} (exit {done.returncode}): "
-                         f"{errors[0] if errors else output.strip()[-200:]}; see {log}")
-    check_temperature(output, corner.temperature, f"{deck} (see {log})")
+    _, deck, log = run_ngspice(text, folder, stem, corner, environment)
     return [read_wave(folder / name, vectors, f"{deck} (see {log})") for name in files]
 
 

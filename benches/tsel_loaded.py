@@ -433,14 +433,15 @@ def read_measures(text, names, what):
     return found
 
 
-def run_deck(text, names, folder, stem, corner):
-    """Runs a deck in its worker's folder; any ngspice error, failed measure or missing value fails."""
+def run_ngspice(text, folder, stem, corner, environment=None):
+    """Writes a deck to its worker's folder and runs it there; an ngspice error, a failed measure or a run at
+    another temperature fails. Returns the standard output, the deck and its log."""
     folder.mkdir(parents=True, exist_ok=True)
     deck, log = folder / f"{stem}.sp", folder / f"{stem}.log"
     deck.write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT)
+                              timeout=TIMEOUT, env=environment)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice timed out after {TIMEOUT} s on {deck}") from None
     except OSError as error:
@@ -452,7 +453,13 @@ def run_deck(text, names, folder, stem, corner):
         raise BenchError(f"ngspice failed on {deck} (exit {done.returncode}): "
                          f"{errors[0] if errors else output.strip()[-200:]}; see {log}")
     check_temperature(output, corner.temperature, f"{deck} (see {log})")
-    return read_measures(done.stdout, names, f"{deck} (see {log})")
+    return done.stdout, deck, log
+
+
+def run_deck(text, names, folder, stem, corner):
+    """Runs a deck in its worker's folder; any ngspice error, failed measure or missing value fails."""
+    stdout, deck, log = run_ngspice(text, folder, stem, corner)
+    return read_measures(stdout, names, f"{deck} (see {log})")
 
 
 # Searches

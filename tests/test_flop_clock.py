@@ -1,8 +1,6 @@
 import importlib.util
 import os
 import shutil
-import subprocess
-import sys
 import threading
 from pathlib import Path
 
@@ -18,6 +16,7 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 from benches.tsel_loaded import Corner, steps_for  # noqa: E402
+from test_tsel_loaded import run_bench  # noqa: E402
 
 
 def corner(**changes):
@@ -443,14 +442,7 @@ def test_real_ngspice_wave(tmp_path):
 
 # The script
 def run_script(folder, **changes):
-    environment = {**os.environ, "SIGNOFF_NETLIST": str(CASES / "ports.spice"), "SIGNOFF_HEADER": str(SCRIPT),
-                   "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "typ_1p20V_25C", "SIGNOFF_VDD": "1.2",
-                   "SIGNOFF_VPREF": "1.05", "SIGNOFF_VNREF": "0.15", "SIGNOFF_TEMP": "25"}
-    for name, value in changes.items():
-        environment.pop(f"SIGNOFF_{name}")
-        if value is not None:
-            environment[f"SIGNOFF_{name}"] = value
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, timeout=60, env=environment)
+    return run_bench(SCRIPT, CASES / "ports.spice", folder, **changes)
 
 
 @pytest.mark.parametrize("changes, message", [

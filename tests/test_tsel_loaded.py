@@ -374,15 +374,20 @@ def test_real_ngspice_output(tmp_path, monkeypatch):
 
 
 # The script
-def run_script(folder, **changes):
-    environment = {**os.environ, "SIGNOFF_NETLIST": str(CASES / "ports.spice"), "SIGNOFF_HEADER": str(SCRIPT),
+def run_bench(script, netlist, folder, **changes):
+    """A bench script run as signoff runs it, with SIGNOFF_NAME settings changed, or removed where None."""
+    environment = {**os.environ, "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(script),
                    "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "typ_1p20V_25C", "SIGNOFF_VDD": "1.2",
                    "SIGNOFF_VPREF": "1.05", "SIGNOFF_VNREF": "0.15", "SIGNOFF_TEMP": "25"}
     for name, value in changes.items():
         environment.pop(f"SIGNOFF_{name}")
         if value is not None:
             environment[f"SIGNOFF_{name}"] = value
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, timeout=60, env=environment)
+    return subprocess.run([sys.executable, str(script)], capture_output=True, text=True, timeout=60, env=environment)
+
+
+def run_script(folder, **changes):
+    return run_bench(SCRIPT, CASES / "ports.spice", folder, **changes)
 
 
 @pytest.mark.parametrize("changes, message", [
