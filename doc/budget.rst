@@ -288,6 +288,30 @@ tsel_nbuf 286, tsel_pao21 786 and tsel_nxor2 603. One run now gives both
 output edges, which halves the arc runs and pays for most of the three
 times as many constraint points.
 
+A clean clone of commit 17f9882 ran ``bash .ci/run`` under ``taskset -c
+0,1`` to the end, green, in 79 min 19 s (2026-12-21), while characterisation
+runs, a sign-off run and a helper's bench runs kept the other six cores
+busy. Characterisation took 2,230 s (4,211 worker-seconds), the tests 386 s
+and ``signoff run`` 1,792 s (3,232). On a machine this busy the same
+decks take longer (the flops' unchanged arc decks took 21% more
+worker-seconds in one such run than in a quieter one), so this run and the
+one of commit a320255 are not a clean comparison.
+
+Flop constraints at both ends of the CK slews
+----------------------------------------------
+
+The flops take setup and recovery at a 30 ps CK edge and hold and removal at
+a 1 ns one, where each is greatest. The same decks run at a 100 ps edge cost
+about the same: ``python -m ecotone.characterise ec_sdfrq_dr ec_cdfrq
+ec_edfsq`` on three workers took 2,100 worker-seconds on commit 17f9882 and
+2,147 on commit cbf5205, run side by side on cores 2 to 4 and 5 to 7
+(2026-12-21), and their searches 1,112 and 1,143.
+
+The flop_clock bench, which searches the same constraints again on the
+extracted cells, took 604 CPU-seconds for both corners in ``signoff sim``
+(commit 0febc4a, six cores beside a 2-core CI run). It searched every
+constraint at both edges at first, which took about twice that.
+
 Run budgets for the cells still to come
 ---------------------------------------
 
