@@ -76,7 +76,11 @@ The SDC (``block/pipe/pipe.sdc``) runs both clocks at 100 MHz, the
 characterised PHI frequency. CK rises at the start of PHI's crest. The TSEL
 Liberty times its latches at PHI's 50% crossings, so the SDC puts PHI's edges
 there too (second review, case S3). The ramp takes T/4, so its rising 50%
-point lies T/8 before CK and its falling one 3T/8 after CK.
+point lies T/8 before CK and its falling one 3T/8 after CK. PHI is an ideal
+clock, so the SDC must also give its 20 to 80% ramp time with
+set_clock_transition (1.5 ns for a T/4 ramp at 100 MHz). Without it STA
+takes a zero slew and extrapolates every PHI table below its first entry,
+which makes setup and PHI-to-Y delays far too short.
 
 .. list-table::
    :header-rows: 1

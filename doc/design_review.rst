@@ -327,6 +327,12 @@ Faults found in the landed library
      - Setup and recovery at 30 ps, hold and removal at 1 ns, each where
        greatest.
      - flop_clock rows.
+   * - L3
+     - high
+     - The pipe's SDC gave PHI no slew, so STA took a zero slew and
+       extrapolated every PHI table below its first entry.
+     - set_clock_transition 1.5 ns on PHI in the SDC and the documents.
+     - No check.
 
 Faults planted in both views
 ----------------------------

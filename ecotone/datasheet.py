@@ -686,7 +686,10 @@ def tsel_part(sheet, project, name):
     sheet.paragraph("PHI is modelled in Liberty as a clock pin, and the gate is timed at PHI's crest. Its arcs "
                     "and setup and hold checks refer to PHI's 50% crossings, so a block's SDC must put PHI's "
                     "edges there. With a ramp of T/4, the rising crossing lies T/8 before the crest and the "
-                    "falling one 3T/8 after the crest begins.")
+                    "falling one 3T/8 after the crest begins. PHI is an ideal clock, so the SDC must also give "
+                    "its 20 to 80% ramp time with set_clock_transition (1.5 ns for a T/4 ramp at 100 MHz). "
+                    "Without it STA takes a zero slew and extrapolates every PHI table below its first entry, "
+                    "which makes setup and PHI-to-Y delays far too short.")
     sheet.paragraph("Each delay is taken with Y and YN loaded alike, as the input pair of the next gate loads "
                     "them, and the load index is that of each output. Setup and hold are also indexed on the load "
                     "of Y (related_out_total_output_net_capacitance), since a heavier load moves the setup later. "

@@ -8,6 +8,8 @@ set io_delay [expr {$period * 0.2}]
 create_clock -name CK -period $period [get_ports CK]
 create_clock -name PHI -period $period \
     -waveform [list [expr {$period * 7 / 8}] [expr {$period * 11 / 8}]] [get_ports PHI]
+# PHI is ideal, so STA takes its 20 to 80% ramp time from here: 1.5 ns for a T/4 ramp
+set_clock_transition 1.5 [get_clocks PHI]
 
 # PHI is a power clock, driven by its resonant generator and never buffered
 set_ideal_network [get_ports PHI]
